@@ -1,0 +1,93 @@
+"""Build a cell's views: python -m ifdyn.build VIEW[,VIEW] [--out DIR] CELL ...
+
+Views: gds (DIR/gds/CELL.gds and CELL.json, the internal nets the LEF writer needs), lef (DIR/lef),
+spice, cdl, verilog (DIR/cells). Every file is computed before any is written, and each is written to a
+temporary name and renamed, so a missing kit, layer or rule leaves nothing half-written.
+"""
+import argparse
+import json
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from . import netlist
+from .circuits import by_name
+from .kit import Kit, KitError
+
+VIEWS = ("gds", "lef", "spice", "cdl", "verilog")
+
+
+def _write(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(fd, "wb") as f:
+            f.write(data if isinstance(data, bytes) else data.encode())
+        os.replace(tmp, path)
+    except BaseException:
+        os.unlink(tmp)
+        raise
+
+
+def build(cells, views, out, kit_name="ihp-sg13g2"):
+    kit = Kit(kit_name)
+    out = Path(out)
+    files = {}
+    template = None
+    if {"gds", "lef"} & set(views):
+        from .template import measure_gds
+        template = measure_gds(kit)
+    for name in cells:
+        c = by_name(name)
+        if "spice" in views:
+            files[out / "cells" / f"{name}.spice"] = netlist.spice(c)
+        if "cdl" in views:
+            files[out / "cells" / f"{name}.cdl"] = netlist.cdl(c)
+        if "verilog" in views:
+            files[out / "cells" / f"{name}.v"] = netlist.verilog(c)
+        if "gds" in views:
+            from .layout.domino import build as build_layout
+            b = build_layout(kit, template, c)
+            with tempfile.TemporaryDirectory() as d:
+                p = Path(d) / "x.gds"
+                b.layout.write(str(p))
+                files[out / "gds" / f"{name}.gds"] = p.read_bytes()
+            files[out / "gds" / f"{name}.json"] = json.dumps(
+                {"cell": name, "width_nm": b.width, "nets": b.nets, "dynamic": list(b.dynamic)}, indent=1) + "\n"
+    for path, data in files.items():
+        _write(path, data)
+    if "lef" in views:
+        from .layout.lef import lef_text
+        lefs = {}
+        for name in cells:
+            gds = out / "gds" / f"{name}.gds"
+            if not gds.is_file():
+                raise FileNotFoundError(f"{gds} missing: build the gds view first")
+            lefs[out / "lef" / f"{name}.lef"] = lef_text(kit, template, by_name(name), gds,
+                                                         out / "gds" / f"{name}.json")
+        for path, data in lefs.items():
+            _write(path, data)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("views")
+    ap.add_argument("cells", nargs="+")
+    ap.add_argument("--out", default="build")
+    ap.add_argument("--kit", default="ihp-sg13g2")
+    a = ap.parse_args(argv)
+    views = a.views.split(",")
+    bad = [v for v in views if v not in VIEWS]
+    if bad:
+        ap.error(f"unknown view {bad}; views are {', '.join(VIEWS)}")
+    try:
+        build(a.cells, views, a.out, a.kit)
+    except (KitError, ValueError, FileNotFoundError) as e:
+        print(f"ifdyn.build: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

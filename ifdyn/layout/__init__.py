@@ -1,0 +1,1 @@
+"""Layout generators (klayout.db) and the LEF writer."""

@@ -1,0 +1,291 @@
+"""Layout of the wide-OR domino cells (SFLD, DFD) on the row template, with klayout.db.
+
+Every coordinate is in nm and follows from the kit's rule values (ifdyn.kit) and the row template
+measured from sg13g2_stdcell (ifdyn.template); no rule number is typed here.
+
+Floor plan, bottom to top:
+  VSS rail and substrate tap
+  F bus (DFD only): Metal1 under the legs, joins the foot contacts and the poly of DIODE and MIRROR
+  NMOS band: legs (and DIODE, MIRROR) in one strip of shared diffusion; the inverter's NMOS on its own
+  N bus: Metal1 over the N contacts of the legs, out to the precharge, keeper and the inverter's gate
+  input pads: poly contacts, with the input pins on Metal1 running up to the VDD rail's spacing
+  keeper pad: the keeper's poly contact, tied to Y by a Metal1 track
+  PMOS band: precharge (CLK), keeper (Y) and the inverter's PMOS in one strip
+  VDD rail and NWell tap
+"""
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+
+@dataclass
+class Col:
+    kind: str            # "c" (contact column) or "g" (gate)
+    x: int
+    net: str = ""        # contact column: its net
+    dev: object = None   # gate: its Device
+
+
+@dataclass
+class Built:
+    layout: object
+    cell: object
+    width: int
+    nets: dict = field(default_factory=dict)   # internal net -> (x, y) on its Metal1
+    dynamic: tuple = ("N",)
+
+
+class Rules:
+    """The rule values the generator uses, in nm, read once from the kit."""
+    def __init__(self, kit):
+        for key in ["Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.b", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d",
+                    "Cnt.e", "Cnt.f", "M1.a", "M1.b", "M1.c1", "M1.e", "NW.c", "pSD.c", "grid"]:
+            setattr(self, key.replace(".", "_"), kit.nm(key))
+
+
+def _snap(v, grid):
+    return -(-v // grid) * grid
+
+
+class DominoLayout:
+    def __init__(self, kit, template, circuit):
+        self.kit, self.t, self.c = kit, template, circuit
+        self.r = Rules(kit)
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(circuit.name)
+        self.L = {}
+        for name, purpose in [("Activ", "drawing"), ("GatPoly", "drawing"), ("Cont", "drawing"),
+                              ("Metal1", "drawing"), ("Metal1", "pin"), ("Metal1", "text"),
+                              ("pSD", "drawing"), ("NWell", "drawing"), ("prBoundary", "boundary")]:
+            self.L[f"{name}.{purpose}"] = self.ly.layer(*kit.layer(name, purpose))
+        self.nets = {}
+
+    # Drawing helpers ---------------------------------------------------------------
+    def box(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"{self.c.name}: empty box on {layer}: {(x0, y0, x1, y1)}")
+        self.top.shapes(self.L[layer]).insert(db.Box(x0, y0, x1, y1))
+
+    def cont(self, xc, y0):
+        a = self.r.Cnt_a
+        self.box("Cont.drawing", xc - a // 2, y0, xc + a // 2, y0 + a)
+
+    def m1(self, x0, y0, x1, y1):
+        self.box("Metal1.drawing", x0, y0, x1, y1)
+
+    def pin(self, name, x0, y0, x1, y1, label_at=None):
+        self.m1(x0, y0, x1, y1)
+        self.box("Metal1.pin", x0, y0, x1, y1)
+        lx, ly = label_at or ((x0 + x1) // 2, (y0 + y1) // 2)
+        self.top.shapes(self.L["Metal1.text"]).insert(db.Text(name, db.Trans(lx, ly)))
+
+    # Floor plan --------------------------------------------------------------------
+    def plan_y(self):
+        r, t = self.r, self.t
+        y = {}
+        rail_top = t.rail_w // 2
+        # F bus bottom, and its poly contact: the bus runs beside the wide rail, so M1.e holds.
+        y["fbus0"] = rail_top + r.M1_e
+        y["nb"] = y["fbus0"] + r.Cnt_a + r.Cnt_e                # NMOS band bottom
+        nw = max(d.w for d in self.c.devices if d.kind == "nmos")
+        y["nt"] = y["nb"] + nw
+        y["foot_top"] = y["nb"] + r.Cnt_c + r.Cnt_a + r.M1_c1   # top of a foot column's Metal1
+        y["nbus0"] = y["foot_top"] + r.M1_b
+        y["nbus1"] = y["nbus0"] + r.M1_a + 2 * r.grid * 4       # N bus 0.04 um wider than M1.a
+        y["pad_c0"] = y["nbus1"] + r.M1_b + r.M1_c1              # input and gate pad contacts
+        y["pad_m1"] = y["pad_c0"] + r.Cnt_a + r.M1_c1            # top of a pad's Metal1
+        y["kc0"] = y["pad_m1"] + r.M1_b                          # keeper pad contact = Y track
+        y["pb"] = y["kc0"] + r.Cnt_a + r.Cnt_e                   # PMOS band bottom
+        y["pin_top"] = t.height - t.rail_w // 2 - r.M1_b
+        pw = max(d.w for d in self.c.devices if d.kind == "pmos")
+        y["pt"] = y["pb"] + pw
+        # The PMOS band must lie in the NWell and the pSD by their enclosures, and clear the tap.
+        if y["pb"] < t.nwell_y0 + r.NW_c or y["pb"] < t.psd_p_y0 + r.pSD_c:
+            raise ValueError(f"{self.c.name}: PMOS band at {y['pb']} nm is below the NWell's enclosure")
+        if y["pt"] > min(t.ntap_y0 - r.Act_b, t.psd_p_y1 - r.pSD_c):
+            raise ValueError(f"{self.c.name}: PMOS band top {y['pt']} nm reaches the NWell tap")
+        return y
+
+    def plan_x(self):
+        """Columns of the NMOS strip (legs) and of the output stage."""
+        r = self.r
+        c = self.c
+        h = r.Cnt_a // 2 + r.Cnt_f + r.Gat_a // 2     # contact to gate, centre to centre
+        h = _snap(h, r.grid)
+        hr = _snap(r.M1_a + r.M1_b, r.grid)          # output stage: pad Metal1 beside a contact strip
+        x = _snap(r.Act_b // 2 + r.Cnt_a // 2 + r.Cnt_c, r.grid)
+        strip = []
+        legs = c.role("leg")
+        if c.foot == "F":
+            # N | MIRROR | VSS | DIODE | F: the VSS column stands off DIODE so that the F bus, which
+            # ends on DIODE's poly contact, keeps M1.b from the VSS column's Metal1.
+            strip.append(Col("c", x, net="N"))
+            x += h
+            strip.append(Col("g", x, dev=c.device("MIRROR")))
+            x += h
+            strip.append(Col("c", x, net="VSS"))
+            x += _snap(r.Cnt_a // 2 + r.M1_b + r.Cnt_a // 2 + r.M1_c1, r.grid)
+            strip.append(Col("g", x, dev=c.device("DIODE")))
+            x += h
+        nets = [c.foot, "N"]
+        strip.append(Col("c", x, net=c.foot))
+        for i, leg in enumerate(legs):
+            x += h
+            strip.append(Col("g", x, dev=leg))
+            x += h
+            strip.append(Col("c", x, net=nets[(i + 1) % 2]))
+        if strip[-1].net == "N":
+            raise ValueError(f"{c.name}: odd fan-in leaves N at the strip's end")
+        x += h
+        out = {}
+        for i, key in enumerate(["c0", "g1", "c2", "g3", "c4", "g5", "c6"]):
+            out[key] = x + i * hr
+        width = out["c6"] + r.Cnt_a // 2 + r.Cnt_c + r.Act_b // 2
+        width = -(-width // self.t.site_w) * self.t.site_w
+        return strip, out, width
+
+    # Devices -----------------------------------------------------------------------
+    def contacts(self, xc, a0, a1, m0, m1, align):
+        """Contacts in a column: inside the Activ [a0, a1] by Cnt.c, inside the Metal1 [m0, m1]
+        by M1.c1, as many as fit at Cnt.a + Cnt.b, from the top or the bottom."""
+        r = self.r
+        lo = max(a0 + r.Cnt_c, m0 + r.M1_c1)
+        hi = min(a1 - r.Cnt_c, m1 - r.M1_c1)
+        if hi - lo < r.Cnt_a:
+            raise ValueError(f"{self.c.name}: no room for a contact at x={xc} ({lo}..{hi})")
+        n = 1 + (hi - lo - r.Cnt_a) // (r.Cnt_a + r.Cnt_b)
+        step = r.Cnt_a + r.Cnt_b
+        for k in range(n):
+            y0 = hi - r.Cnt_a - k * step if align == "top" else lo + k * step
+            self.cont(xc, y0)
+
+    def strip_activ(self, cols, y0):
+        """One diffusion strip: each gate its own W, each contact region the larger of its neighbours."""
+        r = self.r
+        ext = r.Cnt_a // 2 + r.Cnt_c
+        for i, col in enumerate(cols):
+            if col.kind == "g":
+                self.box("Activ.drawing", col.x - col.dev.l // 2, y0, col.x + col.dev.l // 2, y0 + col.dev.w)
+            else:
+                # Towards each gate at that gate's W; the contact's own width at the larger W,
+                # so that a narrower gate sits in a notch and not beside a wider diffusion edge.
+                ws = []
+                if i:
+                    g = cols[i - 1]
+                    self.box("Activ.drawing", g.x + g.dev.l // 2, y0, col.x, y0 + g.dev.w)
+                    ws.append(g.dev.w)
+                if i + 1 < len(cols):
+                    g = cols[i + 1]
+                    self.box("Activ.drawing", col.x, y0, g.x - g.dev.l // 2, y0 + g.dev.w)
+                    ws.append(g.dev.w)
+                self.box("Activ.drawing", col.x - ext, y0, col.x + ext, y0 + max(ws))
+
+    def build(self):
+        r, t, c = self.r, self.t, self.c
+        y = self.plan_y()
+        strip, o, W = self.plan_x()
+        H = t.height
+        self.width = W
+        hw = r.M1_a // 2
+        pc = r.Cnt_a // 2 + r.Cnt_d        # half a poly pad
+
+        # Template: boundary, wells, implants, taps, rails.
+        self.box("prBoundary.boundary", 0, 0, W, H)
+        self.box("NWell.drawing", -t.nwell_ext, t.nwell_y0, W + t.nwell_ext, t.nwell_y1)
+        self.box("pSD.drawing", -t.psd_ext, t.psd_p_y0, W + t.psd_ext, t.psd_p_y1)
+        self.box("pSD.drawing", -t.psd_ext, t.psd_tap_y0, W + t.psd_ext, t.psd_tap_y1)
+        self.box("Activ.drawing", 0, t.ptap_y0, W, t.ptap_y1)
+        self.box("Activ.drawing", 0, t.ntap_y0, W, t.ntap_y1)
+        for xc in range(t.tap_cont_offset, W, t.tap_cont_pitch):
+            self.cont(xc, (t.ptap_y0 + t.ptap_y1 - r.Cnt_a) // 2)
+            self.cont(xc, (t.ntap_y0 + t.ntap_y1 - r.Cnt_a) // 2)
+        self.pin("VSS", 0, -t.rail_w // 2, W, t.rail_w // 2, label_at=(W // 2, 0))
+        self.pin("VDD", 0, H - t.rail_w // 2, W, H + t.rail_w // 2, label_at=(W // 2, H))
+
+        # NMOS strip of the legs (and DIODE, MIRROR).
+        self.strip_activ(strip, y["nb"])
+        for col in strip:
+            if col.kind == "c":
+                if col.net == "N":
+                    m0 = y["fbus0"] + r.M1_a + r.M1_b
+                    self.contacts(col.x, y["nb"], y["nt"], m0, y["nbus1"], "top")
+                    self.m1(col.x - hw, m0, col.x + hw, y["nbus1"])
+                else:
+                    self.contacts(col.x, y["nb"], y["nt"], 0, y["foot_top"], "bottom")
+                    bottom = 0 if col.net == "VSS" else y["fbus0"]
+                    self.m1(col.x - hw, bottom, col.x + hw, y["foot_top"])
+            else:
+                d = col.dev
+                if d.role == "leg":
+                    # Gate from below the band (Gat.c) up to its pad; the pin runs up to pin_top.
+                    self.box("GatPoly.drawing", col.x - d.l // 2, y["nb"] - r.Gat_c, col.x + d.l // 2, y["pad_c0"])
+                    self.box("GatPoly.drawing", col.x - pc, y["pad_c0"] - r.Cnt_d, col.x + pc,
+                             y["pad_c0"] + r.Cnt_a + r.Cnt_d)
+                    self.cont(col.x, y["pad_c0"])
+                    self.pin(d.g, col.x - hw, y["pad_c0"] - r.M1_c1, col.x + hw, y["pin_top"])
+                else:
+                    # DIODE and MIRROR: from their shared poly bridge under the band to Gat.c above.
+                    self.box("GatPoly.drawing", col.x - d.l // 2, y["fbus0"] - r.Cnt_d, col.x + d.l // 2,
+                             y["nt"] + r.Gat_c)
+        if c.foot == "F":
+            gm = next(col for col in strip if col.kind == "g" and col.dev.role == "mirror")
+            gd = next(col for col in strip if col.kind == "g" and col.dev.role == "diode")
+            self.box("GatPoly.drawing", gm.x - gm.dev.l // 2, y["fbus0"] - r.Cnt_d, gd.x + pc,
+                     y["fbus0"] + r.Cnt_a + r.Cnt_d)
+            self.cont(gd.x, y["fbus0"])
+            last_foot = strip[-1].x
+            self.m1(gd.x - r.Cnt_a // 2 - r.M1_c1, y["fbus0"], last_foot + hw, y["fbus0"] + r.M1_a)
+            self.nets["F"] = (last_foot, y["fbus0"] + r.M1_a // 2)
+
+        # Output stage: PMOS strip VDD | PRE | N | KEEP | VDD | INVP | Y, NMOS strip VSS | INVN | Y.
+        pre, keep = c.role("precharge")[0], c.role("keeper")[0]
+        invp = next(d for d in c.role("inv") if d.kind == "pmos")
+        invn = next(d for d in c.role("inv") if d.kind == "nmos")
+        pcols = [Col("c", o["c0"], net="VDD"), Col("g", o["g1"], dev=pre), Col("c", o["c2"], net="N"),
+                 Col("g", o["g3"], dev=keep), Col("c", o["c4"], net="VDD"), Col("g", o["g5"], dev=invp),
+                 Col("c", o["c6"], net="Y")]
+        ncols = [Col("c", o["c4"], net="VSS"), Col("g", o["g5"], dev=invn), Col("c", o["c6"], net="Y")]
+        self.strip_activ(pcols, y["pb"])
+        self.strip_activ(ncols, y["nb"])
+        pt = y["pb"] + max(d.w for d in (pre, keep, invp))
+        track1 = y["kc0"] + r.Cnt_a
+        vdd_m0 = track1 + r.M1_b
+        for xc in (o["c0"], o["c4"]):
+            self.contacts(xc, y["pb"], pt, vdd_m0, H, "top")
+            self.m1(xc - hw, vdd_m0, xc + hw, H)
+        # N: precharge and keeper drains down to the N bus.
+        n_top = y["pin_top"]
+        self.contacts(o["c2"], y["pb"], pt, y["nbus0"], n_top, "bottom")
+        self.m1(o["c2"] - hw, y["nbus0"], o["c2"] + hw, min(n_top, pt))
+        # Inverter NMOS source to VSS.
+        self.contacts(o["c4"], y["nb"], y["nb"] + invn.w, 0, y["foot_top"], "bottom")
+        self.m1(o["c4"] - hw, 0, o["c4"] + hw, y["foot_top"])
+        # Y: both drains, the output pin.
+        y_m0 = t.rail_w // 2 + r.M1_b
+        self.contacts(o["c6"], y["nb"], y["nb"] + invn.w, y_m0, y["nbus0"], "top")
+        self.contacts(o["c6"], y["pb"], pt, vdd_m0, y["pin_top"], "top")
+        self.pin("Y", o["c6"] - hw, y_m0, o["c6"] + hw, y["pin_top"])
+        # Gates: precharge (CLK pin), keeper (pad and track to Y), inverter (pad on the N bus).
+        self.box("GatPoly.drawing", o["g1"] - pre.l // 2, y["pad_c0"], o["g1"] + pre.l // 2, y["pb"] + pre.w + r.Gat_c)
+        self.box("GatPoly.drawing", o["g1"] - pc, y["pad_c0"] - r.Cnt_d, o["g1"] + pc, y["pad_c0"] + r.Cnt_a + r.Cnt_d)
+        self.cont(o["g1"], y["pad_c0"])
+        self.pin("CLK", o["g1"] - hw, y["pad_c0"] - r.M1_c1, o["g1"] + hw, y["pin_top"])
+        self.box("GatPoly.drawing", o["g3"] - keep.l // 2, y["kc0"], o["g3"] + keep.l // 2, y["pb"] + keep.w + r.Gat_c)
+        self.box("GatPoly.drawing", o["g3"] - pc, y["kc0"] - r.Cnt_d, o["g3"] + pc, y["kc0"] + r.Cnt_a + r.Cnt_d)
+        self.cont(o["g3"], y["kc0"])
+        self.m1(o["g3"] - hw, y["kc0"] - r.M1_c1, o["g3"] + hw, track1 + r.M1_c1)
+        self.m1(o["g3"], y["kc0"], o["c6"], track1)
+        self.box("GatPoly.drawing", o["g5"] - invp.l // 2, y["nb"] - r.Gat_c, o["g5"] + invp.l // 2, y["pb"] + invp.w + r.Gat_c)
+        self.box("GatPoly.drawing", o["g5"] - pc, y["pad_c0"] - r.Cnt_d, o["g5"] + pc, y["pad_c0"] + r.Cnt_a + r.Cnt_d)
+        self.cont(o["g5"], y["pad_c0"])
+        self.m1(o["g5"] - hw, y["nbus0"], o["g5"] + hw, y["pad_m1"])
+        # The N bus, from the first N column to the inverter's gate.
+        first_n = next(col.x for col in strip if col.kind == "c" and col.net == "N")
+        self.m1(first_n - hw, y["nbus0"], o["g5"] + hw, y["nbus1"])
+        self.nets["N"] = (first_n, (y["nbus0"] + y["nbus1"]) // 2)
+        return Built(self.ly, self.top, W, dict(self.nets))
+
+
+def build(kit, template, circuit):
+    return DominoLayout(kit, template, circuit).build()

@@ -4,10 +4,10 @@ from .base import Circuit, Device, cell_name
 from . import sizes as S
 
 
-def output_stage():
+def output_stage(keeper_l=S.L_MIN):
     return [
         Device("PRE", "pmos", "N", "CLK", "VDD", S.PRE_W, S.L_MIN, "precharge"),
-        Device("KEEP", "pmos", "N", "Y", "VDD", S.KEEPER_W, S.L_MIN, "keeper"),
+        Device("KEEP", "pmos", "N", "Y", "VDD", S.KEEPER_W, keeper_l, "keeper"),
         Device("INVP", "pmos", "Y", "N", "VDD", S.INV_P_W, S.L_MIN, "inv"),
         Device("INVN", "nmos", "Y", "N", "VSS", S.INV_N_W, S.L_MIN, "inv"),
     ]

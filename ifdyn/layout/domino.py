@@ -5,8 +5,8 @@ measured from sg13g2_stdcell (ifdyn.template); no rule number is typed here.
 
 Floor plan, bottom to top:
   VSS rail and substrate tap
-  F bus (DFD only): Metal1 under the legs, joins the foot contacts and the poly of DIODE and MIRROR
-  NMOS band: legs (and DIODE, MIRROR) in one strip of shared diffusion; the inverter's NMOS on its own
+  F bus (DFD only): Metal1 under the legs, joins the foot contacts and the poly of DIODE and MIRROR*
+  NMOS band: legs (and DIODE, MIRROR fingers) in one strip of shared diffusion; the inverter's NMOS on its own
   N bus: Metal1 over the N contacts of the legs, out to the precharge, keeper and the inverter's gate
   input pads: poly contacts, with the input pins on Metal1 running up to the VDD rail's spacing
   keeper pad: the keeper's poly contact, tied to Y by a Metal1 track
@@ -39,7 +39,7 @@ class Rules:
     """The rule values the generator uses, in nm, read once from the kit."""
     def __init__(self, kit):
         for key in ["Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.b", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d",
-                    "Cnt.e", "Cnt.f", "M1.a", "M1.b", "M1.c1", "M1.e", "NW.c", "pSD.c", "grid"]:
+                    "Cnt.e", "Cnt.f", "Gat.d", "M1.a", "M1.b", "M1.c1", "M1.e", "NW.c", "pSD.c", "grid"]:
             setattr(self, key.replace(".", "_"), kit.nm(key))
 
 
@@ -118,13 +118,18 @@ class DominoLayout:
         strip = []
         legs = c.role("leg")
         if c.foot == "F":
-            # N | MIRROR | VSS | DIODE | F: the VSS column stands off DIODE so that the F bus, which
-            # ends on DIODE's poly contact, keeps M1.b from the VSS column's Metal1.
-            strip.append(Col("c", x, net="N"))
-            x += h
-            strip.append(Col("g", x, dev=c.device("MIRROR")))
-            x += h
-            strip.append(Col("c", x, net="VSS"))
+            # Mirror fingers between alternating N and VSS columns, then VSS | DIODE | F. The
+            # VSS column before DIODE stands off it so that the F bus, which ends on DIODE's poly
+            # contact, keeps M1.b from the VSS column's Metal1.
+            mirrors = c.role("mirror")
+            net = "VSS" if len(mirrors) % 2 == 0 else "N"
+            strip.append(Col("c", x, net=net))
+            for m in mirrors:
+                x += h
+                strip.append(Col("g", x, dev=m))
+                x += h
+                net = "N" if net == "VSS" else "VSS"
+                strip.append(Col("c", x, net=net))
             x += _snap(r.Cnt_a // 2 + r.M1_b + r.Cnt_a // 2 + r.M1_c1, r.grid)
             strip.append(Col("g", x, dev=c.device("DIODE")))
             x += h
@@ -138,9 +143,18 @@ class DominoLayout:
         if strip[-1].net == "N":
             raise ValueError(f"{c.name}: odd fan-in leaves N at the strip's end")
         x += h
+        # Output stage: contact, gate, contact, ... at least a pad's Metal1 beside a contact strip
+        # apart; for a long gate (the DFD keeper), its contacts by Cnt.f, and the contact's taller
+        # Activ beside its narrow gate's poly by Gat.d.
+        gates = {"g1": c.role("precharge")[0], "g3": c.role("keeper")[0],
+                 "g5": next(d for d in c.role("inv") if d.kind == "pmos")}
         out = {}
-        for i, key in enumerate(["c0", "g1", "c2", "g3", "c4", "g5", "c6"]):
-            out[key] = x + i * hr
+        keys = ["c0", "g1", "c2", "g3", "c4", "g5", "c6"]
+        for i, key in enumerate(keys):
+            if i:
+                g = gates[key] if key in gates else gates[keys[i - 1]]
+                x += max(hr, _snap(r.Cnt_a // 2 + max(r.Cnt_f, r.Cnt_c + r.Gat_d) + g.l // 2, r.grid))
+            out[key] = x
         width = out["c6"] + r.Cnt_a // 2 + r.Cnt_c + r.Act_b // 2
         width = -(-width // self.t.site_w) * self.t.site_w
         return strip, out, width
@@ -229,7 +243,7 @@ class DominoLayout:
                     self.box("GatPoly.drawing", col.x - d.l // 2, y["fbus0"] - r.Cnt_d, col.x + d.l // 2,
                              y["nt"] + r.Gat_c)
         if c.foot == "F":
-            gm = next(col for col in strip if col.kind == "g" and col.dev.role == "mirror")
+            gm = next(col for col in strip if col.kind == "g" and col.dev.role == "mirror")  # leftmost
             gd = next(col for col in strip if col.kind == "g" and col.dev.role == "diode")
             self.box("GatPoly.drawing", gm.x - gm.dev.l // 2, y["fbus0"] - r.Cnt_d, gd.x + pc,
                      y["fbus0"] + r.Cnt_a + r.Cnt_d)

@@ -31,8 +31,10 @@ signoff: views
 pytest:
 	$(PY) -m pytest -q tests
 
-test: pytest signoff
-	@echo "== signoff/pending"; cat signoff/pending
+# The sign-off's verdict decides; signoff/pending is printed either way.
+test: pytest views
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 update: views
 	cp build/lef/*.lef lef/

@@ -38,36 +38,34 @@ def build(cells, views, out, kit_name="ihp-sg13g2"):
     if {"gds", "lef"} & set(views):
         from .template import measure_gds
         template = measure_gds(kit)
-    for name in cells:
-        c = by_name(name)
-        if "spice" in views:
-            files[out / "cells" / f"{name}.spice"] = netlist.spice(c)
-        if "cdl" in views:
-            files[out / "cells" / f"{name}.cdl"] = netlist.cdl(c)
-        if "verilog" in views:
-            files[out / "cells" / f"{name}.v"] = netlist.verilog(c)
-        if "gds" in views:
-            from .layout.domino import build as build_layout
-            b = build_layout(kit, template, c)
-            with tempfile.TemporaryDirectory() as d:
-                p = Path(d) / "x.gds"
-                b.layout.write(str(p))
-                files[out / "gds" / f"{name}.gds"] = p.read_bytes()
-            files[out / "gds" / f"{name}.json"] = json.dumps(
-                {"cell": name, "width_nm": b.width, "nets": b.nets, "dynamic": list(b.dynamic)}, indent=1) + "\n"
+    with tempfile.TemporaryDirectory() as tmp:
+        tmp = Path(tmp)
+        for name in cells:
+            c = by_name(name)
+            if "spice" in views:
+                files[out / "cells" / f"{name}.spice"] = netlist.spice(c)
+            if "cdl" in views:
+                files[out / "cells" / f"{name}.cdl"] = netlist.cdl(c)
+            if "verilog" in views:
+                files[out / "cells" / f"{name}.v"] = netlist.verilog(c)
+            if "gds" in views:
+                from .layout.domino import build as build_layout
+                b = build_layout(kit, template, c)
+                b.layout.write(str(tmp / f"{name}.gds"))
+                (tmp / f"{name}.json").write_text(json.dumps(
+                    {"cell": name, "width_nm": b.width, "nets": b.nets, "dynamic": list(b.dynamic)}, indent=1) + "\n")
+                for ext in ("gds", "json"):
+                    files[out / "gds" / f"{name}.{ext}"] = (tmp / f"{name}.{ext}").read_bytes()
+            if "lef" in views:
+                from .layout.lef import lef_text
+                src = tmp if "gds" in views else out / "gds"
+                gds = src / f"{name}.gds"
+                if not gds.is_file():
+                    raise FileNotFoundError(f"{gds} missing: build the gds view first")
+                files[out / "lef" / f"{name}.lef"] = lef_text(kit, template, c, gds, src / f"{name}.json")
+    # Every file is computed before any is written.
     for path, data in files.items():
         _write(path, data)
-    if "lef" in views:
-        from .layout.lef import lef_text
-        lefs = {}
-        for name in cells:
-            gds = out / "gds" / f"{name}.gds"
-            if not gds.is_file():
-                raise FileNotFoundError(f"{gds} missing: build the gds view first")
-            lefs[out / "lef" / f"{name}.lef"] = lef_text(kit, template, by_name(name), gds,
-                                                         out / "gds" / f"{name}.json")
-        for path, data in lefs.items():
-            _write(path, data)
 
 
 def main(argv=None):

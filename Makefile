@@ -3,6 +3,9 @@
 PY ?= $(or $(PYTHON_EXE),python3)
 CELLS := ifdyn_sfld_or8_1 ifdyn_dfd_or8_1
 CONFIG := signoff/ifdyn.toml
+VENV := build/venv
+VENV_PY := $(VENV)/bin/python
+REQUIREMENTS := tests/requirements.txt
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all gds spice cdl verilog lef views drawn signoff test pytest update clean
@@ -28,8 +31,19 @@ drawn: views
 signoff: views
 	signoff run $(CONFIG)
 
-pytest:
-	$(PY) -m pytest -q tests
+# When $(PY) belongs to a venv (/opt/eda), a venv made from it is based on the interpreter beneath and
+# misses the packages of $(PY). The .pth file adds those (klayout) after the venv's own.
+$(VENV)/installed: $(REQUIREMENTS)
+	rm -rf $(VENV)
+	$(PY) -m venv $(VENV)
+	site=$$($(VENV_PY) -c 'import sysconfig; print(sysconfig.get_path("purelib"))') && \
+	  $(PY) -c 'import site; print(*site.getsitepackages(), sep="\n")' >"$$site/python_exe.pth"
+	$(VENV_PY) -m pip install -q --disable-pip-version-check -r $(REQUIREMENTS)
+	$(VENV_PY) -c 'import klayout.db, pytest'
+	touch $@
+
+pytest: $(VENV)/installed
+	$(VENV_PY) -m pytest -q tests
 
 # The sign-off's verdict decides; signoff/pending is printed either way.
 test: pytest views

@@ -79,9 +79,13 @@ def main(argv=None):
     bad = [v for v in views if v not in VIEWS]
     if bad:
         ap.error(f"unknown view {bad}; views are {', '.join(VIEWS)}")
+    errors = (KitError, ValueError, FileNotFoundError)
+    if "lef" in views:
+        from .layout.lef import LefError
+        errors += (LefError,)
     try:
         build(a.cells, views, a.out, a.kit)
-    except (KitError, ValueError, FileNotFoundError) as e:
+    except errors as e:
         print(f"ifdyn.build: {e}", file=sys.stderr)
         return 2
     return 0

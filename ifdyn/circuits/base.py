@@ -31,6 +31,7 @@ class Circuit:
     devices: list
     foot: str        # net under the legs: "VSS" (footless) or "F" (diode-footed)
     ports: list = field(default_factory=list)
+    dynamic: tuple = ("N",)
 
     def __post_init__(self):
         if not self.ports:
@@ -44,6 +45,11 @@ class Circuit:
 
     def role(self, role):
         return [d for d in self.devices if d.role == role]
+
+    @staticmethod
+    def active_low(pin):
+        """PMOS-gated input: high in precharge, falling to assert."""
+        return pin.endswith("_N")
 
     @property
     def verilog_expr(self):

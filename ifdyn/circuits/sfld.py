@@ -4,13 +4,16 @@ from .base import Circuit, Device, cell_name
 from . import sizes as S
 
 
-def output_stage(keeper_l=S.L_MIN):
-    return [
-        Device("PRE", "pmos", "N", "CLK", "VDD", S.PRE_W, S.L_MIN, "precharge"),
-        Device("KEEP", "pmos", "N", "Y", "VDD", S.KEEPER_W, keeper_l, "keeper"),
-        Device("INVP", "pmos", "Y", "N", "VDD", S.INV_P_W, S.L_MIN, "inv"),
-        Device("INVN", "nmos", "Y", "N", "VSS", S.INV_N_W, S.L_MIN, "inv"),
+def output_stage(pre_w=S.PRE_W, keeper_w=S.KEEPER_W, keeper_l=S.L_MIN, inv_p_w=S.INV_P_W, inv_p_fingers=1,
+                 inv_n_w=S.INV_N_W):
+    stage = [
+        Device("PRE", "pmos", "N", "CLK", "VDD", pre_w, S.L_MIN, "precharge"),
+        Device("KEEP", "pmos", "N", "Y", "VDD", keeper_w, keeper_l, "keeper"),
     ]
+    names = ["INVP"] if inv_p_fingers == 1 else [f"INVP{k}" for k in range(inv_p_fingers)]
+    stage += [Device(name, "pmos", "Y", "N", "VDD", inv_p_w, S.L_MIN, "inv") for name in names]
+    stage.append(Device("INVN", "nmos", "Y", "N", "VSS", inv_n_w, S.L_MIN, "inv"))
+    return stage
 
 
 def legs(fanin, foot):

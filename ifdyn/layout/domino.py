@@ -131,8 +131,10 @@ class DominoLayout:
                 net = "N" if net == "VSS" else "VSS"
                 strip.append(Col("c", x, net=net))
             x += _snap(r.Cnt_a // 2 + r.M1_b + r.Cnt_a // 2 + r.M1_c1, r.grid)
-            strip.append(Col("g", x, dev=c.device("DIODE")))
-            x += h
+            diode = c.device("DIODE")
+            strip.append(Col("g", x, dev=diode))
+            # A diode narrower than the legs sits in a notch of the F column's diffusion (Gat.d).
+            x += max(h, _snap(r.Cnt_a // 2 + r.Cnt_c + r.Gat_d + diode.l // 2, r.grid))
         nets = [c.foot, "N"]
         strip.append(Col("c", x, net=c.foot))
         for i, leg in enumerate(legs):
@@ -146,16 +148,19 @@ class DominoLayout:
         # Output stage: contact, gate, contact, ... at least a pad's Metal1 beside a contact strip
         # apart; for a long gate (the DFD keeper), its contacts by Cnt.f, and the contact's taller
         # Activ beside its narrow gate's poly by Gat.d.
-        gates = {"g1": c.role("precharge")[0], "g3": c.role("keeper")[0],
-                 "g5": next(d for d in c.role("inv") if d.kind == "pmos")}
+        invp = [d for d in c.role("inv") if d.kind == "pmos"]
+        gates = {"g1": c.role("precharge")[0], "g3": c.role("keeper")[0]}
+        keys = ["c0", "g1", "c2", "g3", "c4"]
+        for k, d in enumerate(invp):
+            gates[f"g{5 + 2 * k}"] = d
+            keys += [f"g{5 + 2 * k}", f"c{6 + 2 * k}"]
         out = {}
-        keys = ["c0", "g1", "c2", "g3", "c4", "g5", "c6"]
         for i, key in enumerate(keys):
             if i:
                 g = gates[key] if key in gates else gates[keys[i - 1]]
                 x += max(hr, _snap(r.Cnt_a // 2 + max(r.Cnt_f, r.Cnt_c + r.Gat_d) + g.l // 2, r.grid))
             out[key] = x
-        width = out["c6"] + r.Cnt_a // 2 + r.Cnt_c + r.Act_b // 2
+        width = out[keys[-1]] + r.Cnt_a // 2 + r.Cnt_c + r.Act_b // 2
         width = -(-width // self.t.site_w) * self.t.site_w
         return strip, out, width
 
@@ -175,16 +180,18 @@ class DominoLayout:
             self.cont(xc, y0)
 
     def strip_activ(self, cols, y0):
-        """One diffusion strip: each gate its own W, each contact region the larger of its neighbours."""
+        """One diffusion strip: each gate its own W, each contact region the larger of its neighbours
+        and at least one contact tall. Returns the top of each contact region by x."""
         r = self.r
         ext = r.Cnt_a // 2 + r.Cnt_c
+        tops = {}
         for i, col in enumerate(cols):
             if col.kind == "g":
                 self.box("Activ.drawing", col.x - col.dev.l // 2, y0, col.x + col.dev.l // 2, y0 + col.dev.w)
             else:
                 # Towards each gate at that gate's W; the contact's own width at the larger W,
                 # so that a narrower gate sits in a notch and not beside a wider diffusion edge.
-                ws = []
+                ws = [r.Cnt_a + 2 * r.Cnt_c]
                 if i:
                     g = cols[i - 1]
                     self.box("Activ.drawing", g.x + g.dev.l // 2, y0, col.x, y0 + g.dev.w)
@@ -194,6 +201,8 @@ class DominoLayout:
                     self.box("Activ.drawing", col.x, y0, g.x - g.dev.l // 2, y0 + g.dev.w)
                     ws.append(g.dev.w)
                 self.box("Activ.drawing", col.x - ext, y0, col.x + ext, y0 + max(ws))
+                tops[col.x] = y0 + max(ws)
+        return tops
 
     def build(self):
         r, t, c = self.r, self.t, self.c
@@ -248,37 +257,47 @@ class DominoLayout:
             self.box("GatPoly.drawing", gm.x - gm.dev.l // 2, y["fbus0"] - r.Cnt_d, gd.x + pc,
                      y["fbus0"] + r.Cnt_a + r.Cnt_d)
             self.cont(gd.x, y["fbus0"])
-            last_foot = strip[-1].x
+            # With a feedback device the F bus runs on to its column in the output stage.
+            last_foot = o["c2"] if c.role("feedback") else strip[-1].x
             self.m1(gd.x - r.Cnt_a // 2 - r.M1_c1, y["fbus0"], last_foot + hw, y["fbus0"] + r.M1_a)
             self.nets["F"] = (last_foot, y["fbus0"] + r.M1_a // 2)
 
-        # Output stage: PMOS strip VDD | PRE | N | KEEP | VDD | INVP | Y, NMOS strip VSS | INVN | Y.
+        # Output stage: PMOS strip VDD | PRE | N | KEEP | VDD | INVP | Y (| INVP1 | VDD), NMOS strip
+        # (F | FEEDBACK |) VSS | INVN | Y. FEEDBACK shares the keeper's gate line, which is Y.
         pre, keep = c.role("precharge")[0], c.role("keeper")[0]
-        invp = next(d for d in c.role("inv") if d.kind == "pmos")
+        invp = [d for d in c.role("inv") if d.kind == "pmos"]
         invn = next(d for d in c.role("inv") if d.kind == "nmos")
+        feedback = c.role("feedback")
         pcols = [Col("c", o["c0"], net="VDD"), Col("g", o["g1"], dev=pre), Col("c", o["c2"], net="N"),
-                 Col("g", o["g3"], dev=keep), Col("c", o["c4"], net="VDD"), Col("g", o["g5"], dev=invp),
-                 Col("c", o["c6"], net="Y")]
+                 Col("g", o["g3"], dev=keep), Col("c", o["c4"], net="VDD")]
+        for k, d in enumerate(invp):
+            pcols += [Col("g", o[f"g{5 + 2 * k}"], dev=d), Col("c", o[f"c{6 + 2 * k}"], net="Y" if k % 2 == 0 else "VDD")]
         ncols = [Col("c", o["c4"], net="VSS"), Col("g", o["g5"], dev=invn), Col("c", o["c6"], net="Y")]
-        self.strip_activ(pcols, y["pb"])
-        self.strip_activ(ncols, y["nb"])
-        pt = y["pb"] + max(d.w for d in (pre, keep, invp))
+        if feedback:
+            ncols = [Col("c", o["c2"], net="F"), Col("g", o["g3"], dev=feedback[0])] + ncols
+        ptops = self.strip_activ(pcols, y["pb"])
+        ntops = self.strip_activ(ncols, y["nb"])
+        pt = y["pb"] + max(d.w for d in (pre, keep, *invp))
         track1 = y["kc0"] + r.Cnt_a
         vdd_m0 = track1 + r.M1_b
-        for xc in (o["c0"], o["c4"]):
-            self.contacts(xc, y["pb"], pt, vdd_m0, H, "top")
-            self.m1(xc - hw, vdd_m0, xc + hw, H)
+        for col in pcols:
+            if col.kind == "c" and col.net == "VDD":
+                self.contacts(col.x, y["pb"], ptops[col.x], vdd_m0, H, "top")
+                self.m1(col.x - hw, vdd_m0, col.x + hw, H)
         # N: precharge and keeper drains down to the N bus.
         n_top = y["pin_top"]
-        self.contacts(o["c2"], y["pb"], pt, y["nbus0"], n_top, "bottom")
+        self.contacts(o["c2"], y["pb"], ptops[o["c2"]], y["nbus0"], n_top, "bottom")
         self.m1(o["c2"] - hw, y["nbus0"], o["c2"] + hw, min(n_top, pt))
-        # Inverter NMOS source to VSS.
-        self.contacts(o["c4"], y["nb"], y["nb"] + invn.w, 0, y["foot_top"], "bottom")
+        # Inverter NMOS source to VSS; the feedback device's drain on the F bus.
+        self.contacts(o["c4"], y["nb"], ntops[o["c4"]], 0, y["foot_top"], "bottom")
         self.m1(o["c4"] - hw, 0, o["c4"] + hw, y["foot_top"])
+        if feedback:
+            self.contacts(o["c2"], y["nb"], ntops[o["c2"]], y["fbus0"], y["foot_top"], "bottom")
+            self.m1(o["c2"] - hw, y["fbus0"], o["c2"] + hw, y["foot_top"])
         # Y: both drains, the output pin.
         y_m0 = t.rail_w // 2 + r.M1_b
-        self.contacts(o["c6"], y["nb"], y["nb"] + invn.w, y_m0, y["nbus0"], "top")
-        self.contacts(o["c6"], y["pb"], pt, vdd_m0, y["pin_top"], "top")
+        self.contacts(o["c6"], y["nb"], ntops[o["c6"]], y_m0, y["nbus0"], "top")
+        self.contacts(o["c6"], y["pb"], ptops[o["c6"]], vdd_m0, y["pin_top"], "top")
         self.pin("Y", o["c6"] - hw, y_m0, o["c6"] + hw, y["pin_top"])
         # Gates: precharge (CLK pin), keeper (pad and track to Y), inverter (pad on the N bus).
         self.box("GatPoly.drawing", o["g1"] - pre.l // 2, y["pad_c0"], o["g1"] + pre.l // 2, y["pb"] + pre.w + r.Gat_c)
@@ -287,10 +306,25 @@ class DominoLayout:
         self.pin("CLK", o["g1"] - hw, y["pad_c0"] - r.M1_c1, o["g1"] + hw, y["pin_top"])
         self.box("GatPoly.drawing", o["g3"] - keep.l // 2, y["kc0"], o["g3"] + keep.l // 2, y["pb"] + keep.w + r.Gat_c)
         self.box("GatPoly.drawing", o["g3"] - pc, y["kc0"] - r.Cnt_d, o["g3"] + pc, y["kc0"] + r.Cnt_a + r.Cnt_d)
+        if feedback:
+            fb = feedback[0]
+            self.box("GatPoly.drawing", o["g3"] - fb.l // 2, y["nb"] - r.Gat_c, o["g3"] + fb.l // 2, y["kc0"])
         self.cont(o["g3"], y["kc0"])
         self.m1(o["g3"] - hw, y["kc0"] - r.M1_c1, o["g3"] + hw, track1 + r.M1_c1)
         self.m1(o["g3"], y["kc0"], o["c6"], track1)
-        self.box("GatPoly.drawing", o["g5"] - invp.l // 2, y["nb"] - r.Gat_c, o["g5"] + invp.l // 2, y["pb"] + invp.w + r.Gat_c)
+        top = y["pb"] + invp[0].w + r.Gat_c
+        if len(invp) > 1:
+            # Inverter fingers joined by a poly bridge above the PMOS band, clear of its diffusion.
+            bridge0 = max(pt + r.Gat_d, top - r.Gat_a)
+            top = bridge0 + r.Gat_a
+            if top > t.ntap_y0 - r.Gat_d:
+                raise ValueError(f"{c.name}: no room for the inverter's poly bridge under the NWell tap")
+            last = o[f"g{3 + 2 * len(invp)}"]
+            self.box("GatPoly.drawing", o["g5"] - invp[0].l // 2, bridge0, last + invp[-1].l // 2, top)
+            for k, d in enumerate(invp[1:], start=1):
+                gx = o[f"g{5 + 2 * k}"]
+                self.box("GatPoly.drawing", gx - d.l // 2, y["pb"] - r.Gat_c, gx + d.l // 2, top)
+        self.box("GatPoly.drawing", o["g5"] - invp[0].l // 2, y["nb"] - r.Gat_c, o["g5"] + invp[0].l // 2, top)
         self.box("GatPoly.drawing", o["g5"] - pc, y["pad_c0"] - r.Cnt_d, o["g5"] + pc, y["pad_c0"] + r.Cnt_a + r.Cnt_d)
         self.cont(o["g5"], y["pad_c0"])
         self.m1(o["g5"] - hw, y["nbus0"], o["g5"] + hw, y["pad_m1"])

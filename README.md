@@ -9,11 +9,23 @@ SPICE, CDL, Verilog). The plan's other cells, decks, Liberty and block stand in 
     make        # builds every view under build/ and runs signoff's drawn checks on it
     make test   # pytest, then the whole sign-off, then prints signoff/pending
 
-Needs: the IHP SG13G2 kit at $PDK_ROOT, $PYTHON_EXE with the klayout module and pytest, ngspice, Magic
-and netgen, and `signoff`, the project's sign-off command (`signoff help`). `make update` copies the
-committed views (cells/, lef/) from a fresh build.
+Run `make` first on a fresh clone. `signoff run` reads the views under build/ and does not build them.
+`make test` makes a Python environment in build/venv on its first run and reuses it until
+tests/requirements.txt changes. That environment also sees the packages of $PYTHON_EXE.
+
+Needs: the IHP SG13G2 kit at $PDK_ROOT, $PYTHON_EXE with the klayout module, ngspice, Magic and
+netgen, and `signoff`, the project's sign-off command (`signoff help`). `make update` copies the
+committed views (cells/, lef/) from a fresh build. The design notes are in doc/.
 
 ## Sign-off
 
-`signoff run signoff/ifdyn.toml` judges the library. Only its last line SIGNOFF PASS is signed off;
-SIGNOFF OPEN means every failing item has a row in signoff/pending.
+After `make`, `signoff run signoff/ifdyn.toml` judges the library. Its last line is the verdict, and
+only SIGNOFF PASS signs the library off.
+
+| verdict | exit | signed off | meaning |
+|---|---|---|---|
+| SIGNOFF PASS | 0 | yes | every check passed |
+| SIGNOFF OPEN | 0 | no | every failing item has a row in signoff/pending |
+| SIGNOFF PARTIAL | 0 | no | `--only` left checks out |
+| SIGNOFF FAIL | 1 | no | a failing item has no row in signoff/pending |
+| SIGNOFF ERROR | 2 | no | the configuration could not be read |

@@ -16,7 +16,7 @@ names the test or run that shows it, or "not built yet" with the part that will 
 | F9 | DYN.7 cliff, one L_c | not built yet: DYN.7, coupling table. Metal2 OBS over N is in the LEF now (ifdyn/layout/lef.py) |
 | F10 | BLK.1 checks type, not phase or sense | not built yet: BLK.1 |
 | F11 | characterisation has no run budget | not built yet: ifdyn/char |
-| F12 | CI budget set on 8 cores | docs/budget.md: each CI step, runs and measured seconds, 2-core estimate |
+| F12 | CI budget set on 8 cores | doc/budget.md: each CI step, runs and measured seconds, 2-core estimate |
 | F13 | study variants in the library configuration | not built yet: signoff/ifdyn_study.toml. ff is not added (plan:corner:ff) |
 
 ## Second review (issue 4)
@@ -25,8 +25,8 @@ Each case was read against the plan; none was simulated, as none of the parts it
 
 | case | finding, in brief | held for the plan | where it stands |
 |---|---|---|---|
-| 1 | a footed cell's input hold is taken to the rising clock, so an input launched by the same edge discharges N in mid-evaluation | yes | docs/rules.md, Liberty; plan:liberty:hold-falling-clock |
-| 2 | K_min at the switching point minus the margin passes a keeper whose N is already past the inverter's switching point | yes | docs/rules.md, DYN.3; plan:rule:DYN.3 |
-| 3 | DYN.4 leg by leg misses an input state that connects stack nodes of several legs to N at once | yes | docs/rules.md, DYN.4; plan:rule:DYN.4 |
-| 4 | in the shared dual-rail XOR2 each output's node lies in the other's evaluation network, so neither is dynamic | yes | docs/rules.md, terms; plan:rule:dynamic-node, plan:fault:xor2-keeper-deleted |
-| 5 | DYN.2 accepts a keeper that is off while N is high in evaluation | yes | docs/rules.md, DYN.2; plan:rule:DYN.2 |
+| 1 | a footed cell's input hold is taken to the rising clock, so an input launched by the same edge discharges N in mid-evaluation | yes | doc/rules.md, Liberty; plan:liberty:hold-falling-clock |
+| 2 | K_min at the switching point minus the margin passes a keeper whose N is already past the inverter's switching point | yes | doc/rules.md, DYN.3; plan:rule:DYN.3 |
+| 3 | DYN.4 leg by leg misses an input state that connects stack nodes of several legs to N at once | yes | doc/rules.md, DYN.4; plan:rule:DYN.4 |
+| 4 | in the shared dual-rail XOR2 each output's node lies in the other's evaluation network, so neither is dynamic | yes | doc/rules.md, terms; plan:rule:dynamic-node, plan:fault:xor2-keeper-deleted |
+| 5 | DYN.2 accepts a keeper that is off while N is high in evaluation | yes | doc/rules.md, DYN.2; plan:rule:DYN.2 |

@@ -3,12 +3,13 @@
 PY ?= $(or $(PYTHON_EXE),python3)
 CELLS := ifdyn_sfld_or8_1 ifdyn_dfd_or8_1
 CONFIG := signoff/ifdyn.toml
+STUDY := signoff/ifdyn_study.toml
 VENV := build/venv
 VENV_PY := $(VENV)/bin/python
 REQUIREMENTS := tests/requirements.txt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds spice cdl verilog lef views drawn signoff test pytest update clean
+.PHONY: all gds spice cdl verilog lef benches views drawn signoff study test pytest update clean
 all: views drawn
 
 gds:
@@ -21,7 +22,9 @@ verilog:
 	$(PY) -m ifdyn.build verilog $(CELLS)
 lef: gds
 	$(PY) -m ifdyn.build lef $(CELLS)
-views: gds lef spice cdl verilog
+benches:
+	$(PY) -m ifdyn.benches --out build/benches $(CELLS)
+views: gds lef spice cdl verilog benches
 
 # signoff's drawn checks on the views just built.
 drawn: views
@@ -30,6 +33,10 @@ drawn: views
 # The whole sign-off; its last line is the verdict.
 signoff: views
 	signoff run $(CONFIG)
+
+# Study rows and corners outside the library's sign-off (fs keeper hold).
+study: views
+	signoff run $(STUDY)
 
 # When $(PY) belongs to a venv (/opt/eda), a venv made from it is based on the interpreter beneath and
 # misses the packages of $(PY). The .pth file adds those (klayout) after the venv's own.
@@ -45,14 +52,16 @@ $(VENV)/installed: $(REQUIREMENTS)
 pytest: $(VENV)/installed
 	$(VENV_PY) -m pytest -q tests
 
-# The sign-off's verdict decides; signoff/pending is printed either way.
+# Both verdicts decide; signoff/pending is printed either way.
 test: pytest views
 	@status=0; signoff run $(CONFIG) || status=$$?; \
+	signoff run $(STUDY) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 update: views
 	cp build/lef/*.lef lef/
 	cp build/cells/*.spice build/cells/*.cdl build/cells/*.v cells/
+	cp build/benches/*.sp benches/
 
 clean:
 	rm -rf build

@@ -50,3 +50,19 @@ def test_lef_error_is_one_line_and_writes_nothing(kit, tmp_path):
     assert len(lines) == 1 and lines[0].startswith("ifdyn.build: ") and "Y" in lines[0], done.stderr
     assert not (out / "lef").exists()
     assert snapshot(out) == before
+
+
+def test_garbled_gds_is_one_line(tmp_path):
+    out = tmp_path / "out"
+    done = run_build("gds", CELL, "--out", str(out))
+    assert done.returncode == 0, done.stderr
+    gds = out / "gds" / f"{CELL}.gds"
+    gds.write_bytes(gds.read_bytes()[:100])
+    before = snapshot(out)
+
+    done = run_build("lef", CELL, "--out", str(out))
+    assert done.returncode == 2, done.stderr
+    assert "Traceback" not in done.stderr
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and "unreadable" in lines[0], done.stderr
+    assert snapshot(out) == before

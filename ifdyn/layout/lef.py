@@ -35,7 +35,10 @@ def _rects(region):
 def regions(kit, gds, cellname):
     """Metal1 regions of the top cell keyed by label, plus the unlabelled ones."""
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise LefError(f"{gds} unreadable: {e}") from e
     cell = ly.cell(cellname)
     if cell is None:
         raise LefError(f"{gds}: no cell {cellname}")

@@ -1,0 +1,210 @@
+Design review
+=============
+
+We keep here the findings of the reviews of the plan and of the first landing. Each row gives the
+failing case in brief, how much it matters, the fix, and the test or run that shows it. A row whose part
+is not built names that part, and its test stands in signoff/pending as ``plan:review:ID``.
+
+Severity: *high* means a clean cell fails or a faulty cell passes; *medium* means a figure or a budget
+is wrong; *low* means a check is weaker than it reads.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - F1
+     - clock inverters and static clock gates (lgcp net3) read as dynamic nodes
+     - high
+     - clock nets found first and never dynamic; a precharged net needs a data-gated pull-down
+     - not built yet: decks (DYN.1), footed OR8, CCD, stdcell sweep
+   * - F2
+     - a secondary precharge makes the AND3 stack node a keeper-less dynamic node
+     - high
+     - a precharged net inside another's evaluation network is a stack node
+     - not built yet: DYN.2, DYN.4, ifdyn_fd_and3_1
+   * - F3
+     - the kit's LVS matches no X-style schematic and exits 0 on a mismatch
+     - high
+     - CDL view with M devices; the outcome is read from the log
+     - tests/test_kit_lvs.py (match against CELL.cdl, mismatch against CELL.spice, a log with no
+       outcome raises); the decks' "not run" is not built yet
+   * - F4
+     - the CCD has no legs, so K is undefined and its inputs read as footless
+     - high
+     - legs are paths of data-gated devices, internal nets included; footless judged per pin
+     - not built yet: CCD OR16, DYN.2-3
+   * - F5
+     - BLK.1 demands a domino output on CLK pins
+     - high
+     - clock pins exempt from the data test, traced to the clock root
+     - not built yet: BLK.1, the block
+   * - F6
+     - a clock pin named CK turns every rule into N/A
+     - high
+     - precharge devices found by structure; an undeclared clock gate is a DYN.1 finding
+     - not built yet: DYN.1
+   * - F7
+     - one K window per family, K_min at the wrong corner
+     - medium
+     - a window per cell, K_min at fs 1.32 V 125 C, K_max at sf 1.08 V
+     - not built yet: windows study, DYN.3
+   * - F8
+     - DYN.4 judges stack nodes one by one and reads their C short
+     - high
+     - sum per input state over every piece of the net
+     - not built yet: DYN.4
+   * - F9
+     - DYN.7 is a cliff at one spacing, with one L_c and one layer
+     - medium
+     - weighted equivalent length, L_c per cell, Metal2 OBS over N
+     - Metal2 OBS over N is in every LEF (ifdyn/layout/lef.py); DYN.7 and the coupling table are not
+       built yet
+   * - F10
+     - BLK.1 checks the driver's type, not its phase or sense
+     - high
+     - clock root and phase traced, sense matched from the cell reports
+     - not built yet: BLK.1
+   * - F11
+     - characterisation has no run budget
+     - medium
+     - run budget by count, one pin a leg class, 5x5 tables
+     - not built yet: ifdyn/char
+   * - F12
+     - the CI budget was set on 8 cores
+     - medium
+     - 15 min serial and 80 core-min parallel, steps measured
+     - doc/budget.md, refreshed in this issue with the bench and study runs
+   * - F13
+     - study variants and corners land in the library configuration
+     - medium
+     - study rows in signoff/ifdyn_study.toml
+     - signoff/ifdyn_study.toml carries the fs keeper hold rows and its own fs and sf corners; the
+       energy rows are not built yet
+
+Second review (issue 4)
+-----------------------
+
+We ran the cases against the plan as amended. Cases 1, 3, 4 and 5 concern parts that are not built
+(footed OR8, Liberty, BLK.2, DYN.2, DYN.4, the dual-rail XOR2), so each rule is written into
+doc/rules.md and its case stands in signoff/pending. Case 2 applies to a built part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - R1
+     - a static input launched by the rising edge rises 0.4 ns into evaluation and discharges a
+       footed cell's N for the rest of the cycle; hold to the rising edge does not see it
+     - high
+     - Liberty hold of an asserting input to the falling clock, setup to the rising one; BLK.2
+       requires static inputs to be launched in precharge
+     - not built yet: ifdyn_fd_or8_1 and its testbench, Liberty, BLK.2
+   * - R2
+     - K_min taken at the switching point minus the margin accepts a keeper whose N is already past
+       the switching point
+     - high
+     - hold N above the switching point plus the margin
+     - the keeper hold rows of signoff/ifdyn_study.toml (``*_hold``): the margin is the lowest V(N)
+       less the switching point of a replica inverter, at least 0.10 V at fs 1.32 V 125 C; 0.68 V
+       (SFLD) and 0.59 V (DFD) in reports/bench.md. The K_min sweep is not built yet
+   * - R3
+     - four AND2 legs, each under the per-leg charge-sharing limit, share 6 fF onto a 10 fF N at once
+     - high
+     - DYN.4 takes the largest total per input state over every leg
+     - not built yet: DYN.4 and its four-leg case
+   * - R4
+     - in the shared dual-rail XOR2 each output node lies in the other's evaluation network, so
+       neither is dynamic
+     - high
+     - paths needing both rails of a pair are left out; a net driving an output gate is dynamic
+     - not built yet: ifdyn_dr_xor2_1, DYN.2, the keeper-deleted fault
+   * - R5
+     - a keeper gated by a non-inverted function of N, or in series with CLK, is off while N must be
+       held
+     - high
+     - every gate on the keeper path is an inverted function of N or low in evaluation
+     - not built yet: DYN.2 and its two miswired cases. The library's keepers are gated by Y
+
+Measurements of the first landing
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - M1
+     - CI did not characterise and was planned at 100 min on 2 cores
+     - medium
+     - characterisation in CI through [[rebuilt]], 15 min serial and 80 core-min parallel
+     - doc/budget.md measures each step; the characteriser is not built yet
+   * - M2
+     - the DFD OR8 took 0.82 ns at tt and did not evaluate at ss or sf 1.08 V -40 C
+     - high
+     - cell-limit rows at every corner; the foot redesigned (skewed inverter, narrow keeper, eight
+       mirror fingers, feedback device on F)
+     - the spec rows of signoff/ifdyn.toml (benches/ifdyn_dfd_or8_1_clk.sp): 0.46 ns at tt, 0.90 ns
+       at ss 125 C; ss -40 C still does not evaluate and stands in signoff/pending with its range in
+       doc/cells.md
+   * - M3
+     - CLK pins have no access point on the platform's 0.42 um Metal2 tracks
+     - high
+     - 0.23 um from a pin to any Metal2 OBS, a Via1 landing on every pin
+     - not built yet: the pin-access test (plan:spec:pin-access)
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - V1
+     - a diode-footed cell with an empty K window leaves its keeper fault with no passing baseline
+     - high
+     - K_max only inside the cell's operating range, each fault runs its own rule and cell
+     - not built yet: DYN.3 and the faults. The DFD's operating range is written in doc/cells.md
+   * - V2
+     - setup and hold to the falling clock are checked by nothing
+     - high
+     - an own constraint bench; BLK.2
+     - not built yet: Liberty, the constraint bench (plan:liberty:constraint-bench)
+   * - V3
+     - the CI budget does not close once ten cells are characterised
+     - medium
+     - measure each step before adding it
+     - doc/budget.md; characterisation not in CI yet
+   * - V4
+     - cell-limit benches written for NMOS-gated inputs void a correct CCD
+     - high
+     - benches stated by pin sense
+     - ifdyn/benches.py drives each input from its rest level (high for ``_N`` pins) and asserts
+       it away from rest; tests/test_benches.py runs each deck on a stand-in cell of both senses.
+       The CCD is not built yet
+   * - V5
+     - a dual-rail ``legal`` without pair terms excludes no path
+     - medium
+     - pairs taken only from ``legal``; a cell without them is not run
+     - not built yet: ifdyn_dr_xor2_1 and the deck

@@ -2,12 +2,14 @@
 
 Dynamic-logic QA for IHP SG13G2 cell libraries, proved on a library of wide fan-in domino cells that
 abut sg13g2_stdcell. Built so far: the row template, ifdyn_sfld_or8_1 and ifdyn_dfd_or8_1 (GDS, LEF,
-SPICE, CDL, Verilog). The plan's other cells, decks, Liberty and block stand in signoff/pending.
+SPICE, CDL, Verilog) and the cell-limit testbenches that signoff runs on their extracted netlists
+(benches/, results in reports/bench.md, operating ranges in doc/cells.md). The plan's other cells,
+decks, Liberty and block stand in signoff/pending.
 
 ## Set-up
 
     make        # builds every view under build/ and runs signoff's drawn checks on it
-    make test   # pytest, then the whole sign-off, then prints signoff/pending
+    make test   # pytest, then both sign-off runs, then prints signoff/pending
 
 Run `make` first on a fresh clone. `signoff run` reads the views under build/ and does not build them.
 `make test` makes a Python environment in build/venv on its first run and reuses it until
@@ -15,12 +17,13 @@ tests/requirements.txt changes. That environment also sees the packages of $PYTH
 
 Needs: the IHP SG13G2 kit at $PDK_ROOT, $PYTHON_EXE with the klayout module, ngspice, Magic and
 netgen, and `signoff`, the project's sign-off command (`signoff help`). `make update` copies the
-committed views (cells/, lef/) from a fresh build. The design notes are in doc/.
+committed views (cells/, lef/, benches/) from a fresh build. The design notes are in doc/.
 
 ## Sign-off
 
 After `make`, `signoff run signoff/ifdyn.toml` judges the library. Its last line is the verdict, and
-only SIGNOFF PASS signs the library off.
+only SIGNOFF PASS signs the library off. `signoff run signoff/ifdyn_study.toml` judges the study rows at
+corners outside the library's tt and ss (the keeper hold at fs 1.32 V 125 C).
 
 | verdict | exit | signed off | meaning |
 |---|---|---|---|

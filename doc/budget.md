@@ -1,12 +1,19 @@
-# CI budget (F12)
+# CI budget (F12, M1)
 
-Limit (architecture section 8): 20 min serial and 160 core-min parallel, about 100 min on 2 cores.
-Measured on this machine, 2026-12-22, one run each.
+The limit is the specification's: CI ends within 60 minutes on a 2-core machine, which the plan splits
+into at most 15 minutes serial and 80 core-minutes parallel (architecture section 8). Every step below
+was measured on this machine on 2026-12-22, once with all 8 cores and once under `taskset -c 0,1` (two
+cores), as part of one `make test`.
 
-| step | runs | measured | 2-core estimate |
+| step | runs | 8 cores | 2 cores |
 |---|---|---|---|
-| install (pip pytest) | 1 | 3 s | 3 s |
-| pytest (kit, template, views at fan-in 4/8/16, kit LVS 4 runs of about 5.6 s) | 1 | 26 s | 26 s |
-| make views (2 cells) | 1 | 4 s | 4 s |
-| signoff run signoff/ifdyn.toml (drc, abutment, lvs, pex, lef, original, logic, rebuilt, lock) | 1 | 15 s wall, 67 s CPU | 40 s |
-| total | | about 48 s | about 75 s |
+| build/venv (pip, pinned pytest), first run only | 1 | see the clean-clone run below | same |
+| pytest (kit, template, views at fan-in 4/8/16, kit LVS 4 runs, bench decks on stand-in cells 13 ngspice runs, second simulation 2 runs) | 1 | 54 s | 56 s |
+| make views (2 cells, 6 bench decks) | 1 | 4 s | 5 s |
+| signoff run signoff/ifdyn.toml: drawn checks, logic, rebuilt | 1 | 15 s | 55 s |
+| signoff run signoff/ifdyn.toml: spec, 10 ngspice processes (CLK bench 8 inputs x 2 evaluations at tt, ss 125 C, ss -40 C; noise bisection 9 transients at tt and ss; two cells) | 10 | 43 s | 118 s |
+| signoff run signoff/ifdyn_study.toml (drawn checks and the fs hold, 2 ngspice processes) | 1 | 7 s | 10 s |
+| make test in all | | 1 min 46 s | 3 min 5 s |
+
+The 2-core total is about 3 minutes against the 60-minute limit. The characteriser, the decks, the
+stdcell sweep and the block are not in CI yet: each is measured here before it is added (V3).

@@ -1,0 +1,64 @@
+# Cells
+
+The library's cells are wide domino ORs at 1.2 V. Each evaluates while CLK is high and precharges while
+it is low. Y is low in precharge and rises in evaluation when an input asserts. Every input must be at
+rest (low) while CLK is low, because the SFLD and DFD have no clocked foot.
+
+Figures below come from the runs named in reports/bench.md (extracted netlists, Y on four sg13g2_inv_1,
+50 ps edges), unless a schematic sweep is named.
+
+## Operating range
+
+| cell | evaluates within the CLK-to-Y limit at | does not |
+|---|---|---|
+| ifdyn_sfld_or8_1 | tt 1.2 V 25 C (0.13 ns), ss 1.08 V at -40 C and 125 C (0.20 ns) | |
+| ifdyn_dfd_or8_1 | tt 1.2 V from about 0 C up (0.53 ns at 0 C, 0.46 ns at 25 C); ss 1.08 V from about 115 C up (0.98 ns at 115 C, 0.90 ns at 125 C) | ss 1.08 V below about 115 C: 1.02 ns at 110 C, 3.2 ns at 25 C, 6.3 ns at 0 C, no evaluation within 10 ns at -20 C and -40 C; tt at -40 C (0.71 ns) |
+
+The ss -40 C row of the DFD stands in signoff/pending (`ifdyn:spec:dfd_or8_clk_to_y_ss`). Every other
+cell-limit row passes for both cells: precharge, DC input noise and the fs keeper hold.
+
+## ifdyn_sfld_or8_1
+
+Standard footless domino (the domino paper, Fig. 1): eight 0.5 um legs, a 0.84 um precharge PMOS, a
+0.30/0.13 um keeper gated by Y and a 0.84/0.5 um output inverter. It meets every limit with wide margin.
+Its sizing for least energy is still open with the energy study.
+
+## ifdyn_dfd_or8_1
+
+Diode-footed domino (the domino paper section 6, its reference [2]). The legs end on the foot node F.
+DIODE (0.3 um, diode-connected) holds F near its threshold, and MIRROR (eight 0.5 um fingers, gated by F)
+pulls N down once a leg conducts.
+
+### Why the first DFD was slow
+
+A leg's current must pass the diode, which sits near its threshold. A leg sees about VDD - V(F) on its
+gate and the mirror sees about V(F) (0.54 V at tt on the first landing). With sg13_lv devices the NMOS
+threshold is about 0.5 V at tt (1 um / 0.13 um, 1.2 V drain: 7.7 uA at 0.5 V, 24 uA at 0.6 V), so the
+mirror runs barely above threshold and the leg with little overdrive. At ss and -40 C two thresholds
+come close to the 1.08 V supply. The first landing needed 0.82 ns at tt and did not evaluate at ss -40 C.
+
+### What was changed
+
+Each change was tried first in a schematic sweep of the OR8 (kit models, four sg13g2_inv_1 on Y, 1.5 fF
+on N and 1 fF on F for wiring) and then on the extracted cell through the benches.
+
+- The output inverter is skewed for a rising Y: two 0.75 um PMOS fingers and a 0.15 um NMOS, so Y
+  starts to rise while N has fallen only part of the way. In the schematic sweep the PMOS width moved
+  tt CLK to Y from 0.556 ns (0.84 um) to 0.499 ns (1.1 um) to 0.462 ns (1.5 um).
+- The keeper is narrow (0.15/1.0 um) rather than long and wide, which loads Y less and fights the mirror
+  less. Keeper hold at fs 1.32 V 125 C stays at 0.59 V above the switching point.
+- The mirror has eight fingers instead of four (schematic, ss 125 C: 1.02 ns with four, 0.90 ns with
+  eight, 0.96 ns with ten at a 1.1 um inverter). More fingers load N with their drains and gain little.
+- FEEDBACK, an NMOS from F to VSS gated by Y, empties F once Y has risen. Without it F stayed at 0.42 V
+  after an evaluation, and the eight-finger mirror then drew current against the keeper through every
+  later idle evaluation: schematic, tt, 11 ns cycle after an evaluation, 61.7 fJ from VDD without it and
+  38.4 fJ with it (the precharge of N is in both). It also gives the legs a full path to VSS once Y is
+  up. It costs 0.005 ns at tt in the sweep.
+- Options tried and not kept: a clocked reset of F in precharge (needs a clock inverter, 0.80 ns against
+  0.84 ns at tt, no evaluation at ss -40 C); a larger F capacitance for charge sharing (0.796 ns with 3 fF
+  on F); a weak diode with the feedback device as the foot (0.81 ns, no evaluation at ss -40 C).
+
+No sizing in these sweeps made the cell evaluate at ss 1.08 V -40 C. The limit is the threshold stack
+itself, so the DFD is a cell for hot or typical silicon in this process. The runs behind each figure:
+the schematic sweeps were ngspice runs of 72, 48, 36 and 24 points, not kept in the repository; the
+extracted figures are the signoff runs named in reports/bench.md.

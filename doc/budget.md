@@ -7,7 +7,7 @@ cores), as part of one `make test`.
 
 | step | runs | 8 cores | 2 cores |
 |---|---|---|---|
-| build/venv (pip, pinned pytest), first run only | 1 | see the clean-clone run below | same |
+| build/venv (pip, pinned pytest), first run only | 1 | within the clean-clone run below | same |
 | pytest (kit, template, views at fan-in 4/8/16, kit LVS 4 runs, bench decks on stand-in cells 13 ngspice runs, second simulation 2 runs) | 1 | 54 s | 56 s |
 | make views (2 cells, 6 bench decks) | 1 | 4 s | 5 s |
 | signoff run signoff/ifdyn.toml: drawn checks, logic, rebuilt | 1 | 15 s | 55 s |
@@ -17,3 +17,6 @@ cores), as part of one `make test`.
 
 The 2-core total is about 3 minutes against the 60-minute limit. The characteriser, the decks, the
 stdcell sweep and the block are not in CI yet: each is measured here before it is added (V3).
+
+A whole `bash .ci/run` on a clean clone, with build/venv made from nothing, took 1 min 42 s on 8 cores
+(2026-12-22, exit 0).

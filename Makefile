@@ -9,7 +9,7 @@ VENV_PY := $(VENV)/bin/python
 REQUIREMENTS := tests/requirements.txt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds spice cdl verilog lef benches views drawn signoff study test pytest update clean
+.PHONY: all gds spice cdl verilog lef benches views drawn signoff study pinaccess test pytest update clean
 all: views drawn
 
 gds:
@@ -34,6 +34,11 @@ drawn: views
 signoff: views
 	signoff run $(CONFIG)
 
+# OpenROAD's pin access at every placement phase on the platform's tracks, one cell a job.
+pinaccess: $(CELLS:%=pinaccess-%)
+pinaccess-%: lef
+	$(PY) -m ifdyn.pinaccess --out build/pinaccess build/lef/$*.lef
+
 # Study rows and corners outside the library's sign-off (fs keeper hold).
 study: views
 	signoff run $(STUDY)
@@ -54,7 +59,8 @@ pytest: $(VENV)/installed
 
 # Both verdicts decide; signoff/pending is printed either way.
 test: pytest views
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory -j$$(nproc) pinaccess || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	signoff run $(STUDY) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

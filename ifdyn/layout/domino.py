@@ -39,7 +39,8 @@ class Rules:
     """The rule values the generator uses, in nm, read once from the kit."""
     def __init__(self, kit):
         for key in ["Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.b", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d",
-                    "Cnt.e", "Cnt.f", "Gat.d", "M1.a", "M1.b", "M1.c1", "M1.e", "NW.c", "pSD.c", "grid"]:
+                    "Cnt.e", "Cnt.f", "Gat.d", "M1.a", "M1.b", "M1.c1", "M1.e", "NW.c", "pSD.c", "V1.a", "V1.c",
+                    "grid"]:
             setattr(self, key.replace(".", "_"), kit.nm(key))
 
 
@@ -155,10 +156,15 @@ class DominoLayout:
             gates[f"g{5 + 2 * k}"] = d
             keys += [f"g{5 + 2 * k}", f"c{6 + 2 * k}"]
         out = {}
+        # The CLK pin stands between two Metal1 strips: room for a Via1's Metal1 on it (V1.a, V1.c), which
+        # is wider than the pin, at M1.b from both.
+        via_m1 = r.V1_a + 2 * r.V1_c
+        clk = max(hr, _snap(via_m1 // 2 + r.M1_b + r.M1_a // 2, r.grid))
         for i, key in enumerate(keys):
             if i:
                 g = gates[key] if key in gates else gates[keys[i - 1]]
-                x += max(hr, _snap(r.Cnt_a // 2 + max(r.Cnt_f, r.Cnt_c + r.Gat_d) + g.l // 2, r.grid))
+                x += max(clk if "g1" in (key, keys[i - 1]) else hr,
+                         _snap(r.Cnt_a // 2 + max(r.Cnt_f, r.Cnt_c + r.Gat_d) + g.l // 2, r.grid))
             out[key] = x
         width = out[keys[-1]] + r.Cnt_a // 2 + r.Cnt_c + r.Act_b // 2
         width = -(-width // self.t.site_w) * self.t.site_w

@@ -1,0 +1,139 @@
+"""OpenROAD's pin access on each cell at every placement phase against the platform's routing tracks:
+python -m ifdyn.pinaccess [--out DIR] LEF ...
+
+A cell is placed once for every position modulo the Metal2 track pitch, on the database grid, in both
+row orientations, and TritonRoute's pin access must find an access point for every signal pin.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
+TRACK_PITCH_NM = 420    # Metal2 x pitch of the platform's make_tracks.tcl
+GRID_NM = 5
+ROW_NM = 3780
+TIMEOUT = 600
+
+STATS = re.compile(r"^#(\w+)\s*=\s*(\d+)\s*$", re.M)
+NO_ACCESS = re.compile(r"DRT-0073\]\s*(.*)$", re.M)
+
+
+class PinAccessError(Exception):
+    """OpenROAD did not run, or its log lacks the pin-access counts."""
+
+
+def macro(lef_text):
+    """(name, width nm, signal pins) of the one MACRO in a LEF."""
+    names = re.findall(r"^MACRO\s+(\S+)", lef_text, re.M)
+    if len(names) != 1:
+        raise PinAccessError(f"expected one MACRO, found {len(names)}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef_text, re.M)
+    if not size:
+        raise PinAccessError(f"MACRO {names[0]} has no SIZE")
+    pins = re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", lef_text, re.M | re.S)
+    signals = [p for p, body in pins if not re.search(r"USE\s+(POWER|GROUND)", body)]
+    if not signals:
+        raise PinAccessError(f"MACRO {names[0]} has no signal pin")
+    return names[0], round(float(size.group(1)) * 1000), signals
+
+
+def placements(width_nm):
+    """(x, y, orientation) of every phase on the grid, in both row orientations, one cell apart."""
+    step = width_nm + 2 * TRACK_PITCH_NM
+    phases = range(0, TRACK_PITCH_NM, GRID_NM)
+    out = []
+    for row, orient in ((0, "R0"), (1, "MX")):
+        for k, phase in enumerate(phases):
+            x = k * step - (k * step) % TRACK_PITCH_NM + phase
+            out.append((x, row * ROW_NM + (ROW_NM if orient == "MX" else 0), orient))
+    return out
+
+
+def scripts(lef, name, width, pins):
+    places = placements(width)
+    wires, insts = [], []
+    for i, _ in enumerate(places):
+        nets = {p: f"n{i}_{p.lower()}" for p in pins}
+        wires += nets.values()
+        insts.append(f"  {name} u{i} ({', '.join(f'.{p}({n})' for p, n in nets.items())});")
+    verilog = "\n".join(["module top ();", f"  wire {', '.join(wires)};", *insts, "endmodule", ""])
+    die_x = max(x for x, _, _ in places) + width + TRACK_PITCH_NM
+    tcl = [f"read_lef {PLATFORM / 'lef' / 'sg13g2_tech.lef'}",
+           f"read_lef {PLATFORM / 'lef' / 'sg13g2_stdcell.lef'}",
+           f"read_lef {lef}",
+           "read_verilog top.v", "link_design top",
+           f'initialize_floorplan -die_area "0 0 {die_x / 1000} {3 * ROW_NM / 1000}" '
+           f'-core_area "0 0 {die_x / 1000} {3 * ROW_NM / 1000}" -site CoreSite',
+           f"source {PLATFORM / 'make_tracks.tcl'}",
+           "set block [ord::get_db_block]"]
+    for i, (x, y, orient) in enumerate(places):
+        tcl += [f"set inst [$block findInst u{i}]", f"$inst setOrient {orient}",
+                f"$inst setLocation {x} {y}", "$inst setPlacementStatus FIRM"]
+    tcl += ["set_routing_layers -signal Metal2-Metal5", "pin_access -verbose 1", ""]
+    return verilog, "\n".join(tcl), len(places)
+
+
+def run(lef, folder):
+    """Pin counts of one cell's LEF: {'pins': ..., 'no_access': ..., 'messages': [...]}."""
+    lef = Path(lef).resolve()
+    if not lef.is_file():
+        raise PinAccessError(f"no LEF {lef}")
+    name, width, pins = macro(lef.read_text())
+    verilog, tcl, count = scripts(lef, name, width, pins)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "top.v").write_text(verilog)
+    (folder / "pin_access.tcl").write_text(tcl)
+    try:
+        done = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", "pin_access.tcl"], cwd=folder,
+                              capture_output=True, text=True, timeout=TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise PinAccessError(f"{name}: openroad did not finish: {e}") from e
+    log = done.stdout + done.stderr
+    (folder / "pin_access.log").write_text(log)
+    messages = NO_ACCESS.findall(log)
+    # A pin with no access point stops pin_access with DRT-0073 before its counts are printed; any other
+    # failure is a failed run.
+    if done.returncode != 0:
+        last = [line for line in log.splitlines() if line.startswith("Error:")]
+        if not messages or not last or not last[-1].endswith("DRT-0073"):
+            raise PinAccessError(f"{name}: openroad exited {done.returncode}; see {folder / 'pin_access.log'}")
+        return {"cell": name, "placements": count, "pins": None, "no_access": len(set(messages)),
+                "messages": sorted(set(messages))}
+    stats = {k: int(v) for k, v in STATS.findall(log)}
+    for key in ("stdCellPinCnt", "stdCellPinNoAp"):
+        if key not in stats:
+            raise PinAccessError(f"{name}: no #{key} in the pin-access log {folder / 'pin_access.log'}")
+    if stats["stdCellPinCnt"] == 0:
+        raise PinAccessError(f"{name}: pin access counted no pin")
+    return {"cell": name, "placements": count, "pins": stats["stdCellPinCnt"],
+            "no_access": stats["stdCellPinNoAp"], "messages": messages}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("lefs", nargs="+")
+    ap.add_argument("--out", default="build/pinaccess")
+    a = ap.parse_args(argv)
+    failed = False
+    for lef in a.lefs:
+        try:
+            r = run(lef, Path(a.out) / Path(lef).stem)
+        except PinAccessError as e:
+            print(f"ifdyn.pinaccess: {e}", file=sys.stderr)
+            return 2
+        verdict = "PASS" if r["no_access"] == 0 and not r["messages"] else "FAIL"
+        failed |= verdict == "FAIL"
+        analysed = "pin access stopped" if r["pins"] is None else f"{r['pins']} pins analysed"
+        print(f"{verdict} {r['cell']}: {r['placements']} placements, {analysed}, "
+              f"{r['no_access']} without an access point")
+        for m in r["messages"][:10]:
+            print(f"    {m}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,10 +8,11 @@ cores), as part of one `make test`.
 | step | runs | 8 cores | 2 cores |
 |---|---|---|---|
 | build/venv (pip, pinned pytest), first run only | 1 | within the clean-clone run below | same |
-| pytest (kit, template, views at fan-in 4/8/16, kit LVS 4 runs, bench decks on stand-in cells 13 ngspice runs, second simulation 2 runs) | 1 | 54 s | 56 s |
+| pytest (kit, template, views at fan-in 4/8/16, kit LVS 4 runs, bench decks on stand-in cells 13 ngspice runs, second simulation 2 runs, pin access on the boxed-CLK case 1 OpenROAD run of 52 s) | 1 | 54 s + 52 s | 56 s + 52 s |
 | make views (2 cells, 6 bench decks) | 1 | 4 s | 5 s |
 | signoff run signoff/ifdyn.toml: drawn checks, logic, rebuilt | 1 | 15 s | 55 s |
 | signoff run signoff/ifdyn.toml: spec, 10 ngspice processes (CLK bench 8 inputs x 2 evaluations at tt, ss 125 C, ss -40 C; noise bisection 9 transients at tt and ss; two cells) | 10 | 43 s | 118 s |
+| make pinaccess: OpenROAD pin access, 168 placements a cell, one process a cell in parallel | 2 | 52 s | 55 s (one cell a core) |
 | signoff run signoff/ifdyn_study.toml (drawn checks and the fs hold, 2 ngspice processes) | 1 | 7 s | 10 s |
 | make test in all | | 1 min 46 s | 3 min 5 s |
 

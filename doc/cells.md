@@ -12,7 +12,7 @@ Figures below come from the runs named in reports/bench.md (extracted netlists, 
 | cell | evaluates within the CLK-to-Y limit at | does not |
 |---|---|---|
 | ifdyn_sfld_or8_1 | tt 1.2 V 25 C (0.13 ns), ss 1.08 V at -40 C and 125 C (0.20 ns) | |
-| ifdyn_dfd_or8_1 | tt 1.2 V from about 0 C up (0.53 ns at 0 C, 0.46 ns at 25 C); ss 1.08 V from about 115 C up (0.98 ns at 115 C, 0.90 ns at 125 C) | ss 1.08 V below about 115 C: 1.02 ns at 110 C, 3.2 ns at 25 C, 6.3 ns at 0 C, no evaluation within 10 ns at -20 C and -40 C; tt at -40 C (0.71 ns) |
+| ifdyn_dfd_or8_1 | tt 1.2 V from about 0 C up (0.53 ns at 0 C, 0.46 ns at 25 C); ss 1.08 V from about 115 C up (0.97 ns at 115 C, 0.90 ns at 125 C) | ss 1.08 V below about 115 C: 1.02 ns at 110 C, 3.1 ns at 25 C, 6.3 ns at 0 C, no evaluation within 10 ns at -20 C and -40 C; tt at -40 C (0.71 ns) |
 
 The ss -40 C row of the DFD stands in signoff/pending (`ifdyn:spec:dfd_or8_clk_to_y_ss`). Every other
 cell-limit row passes for both cells: precharge, DC input noise and the fs keeper hold.
@@ -43,17 +43,21 @@ Each change was tried first in a schematic sweep of the OR8 (kit models, four sg
 on N and 1 fF on F for wiring) and then on the extracted cell through the benches.
 
 - The output inverter is skewed for a rising Y: two 0.75 um PMOS fingers and a 0.15 um NMOS, so Y
-  starts to rise while N has fallen only part of the way. In the schematic sweep the PMOS width moved
-  tt CLK to Y from 0.556 ns (0.84 um) to 0.499 ns (1.1 um) to 0.462 ns (1.5 um).
+  starts to rise while N has fallen only part of the way. In the schematic sweep (eight mirror fingers,
+  keeper 0.15/1.0 um, precharge 0.5 um) the PMOS width moved tt CLK to Y from 0.556 ns (0.84 um) to
+  0.490 ns (1.2 um) and 0.462 ns (1.5 um). A single finger holds at most 1.1 um, hence two.
+- The precharge PMOS is 0.7 um. At 0.5 um the precharge took 0.29 ns at ss 125 C in the sweep, past
+  the 0.25 ns limit.
 - The keeper is narrow (0.15/1.0 um) rather than long and wide, which loads Y less and fights the mirror
   less. Keeper hold at fs 1.32 V 125 C stays at 0.59 V above the switching point.
-- The mirror has eight fingers instead of four (schematic, ss 125 C: 1.02 ns with four, 0.90 ns with
-  eight, 0.96 ns with ten at a 1.1 um inverter). More fingers load N with their drains and gain little.
+- The mirror has eight fingers instead of four (schematic, ss 125 C, 1.5 um inverter: 1.02 ns with
+  four, 0.90 ns with eight; with a 1.1 um inverter 0.97 ns with eight and 0.96 ns with ten). More
+  fingers load N with their drains and gain little.
 - FEEDBACK, an NMOS from F to VSS gated by Y, empties F once Y has risen. Without it F stayed at 0.42 V
   after an evaluation, and the eight-finger mirror then drew current against the keeper through every
   later idle evaluation: schematic, tt, 11 ns cycle after an evaluation, 61.7 fJ from VDD without it and
   38.4 fJ with it (the precharge of N is in both). It also gives the legs a full path to VSS once Y is
-  up. It costs 0.005 ns at tt in the sweep.
+  up. It costs 0.004 ns at tt in the sweep.
 - Options tried and not kept: a clocked reset of F in precharge (needs a clock inverter, 0.80 ns against
   0.84 ns at tt, no evaluation at ss -40 C); a larger F capacitance for charge sharing (0.796 ns with 3 fF
   on F); a weak diode with the feedback device as the foot (0.81 ns, no evaluation at ss -40 C).

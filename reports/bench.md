@@ -1,8 +1,8 @@
 # Cell-limit benches
 
 Run: `signoff run signoff/ifdyn.toml` and `signoff run signoff/ifdyn_study.toml` (signoff 1.6c),
-2026-12-22, on the extracted netlists of commit "DFD foot: feedback device empties F ..." with the
-views of `make views`. Values below are read from each run's spec/values.csv. The decks are
+2026-12-22, on the extracted netlists of the commit that adds the pin-access test (CLK pin spacing
+for Via1), with the views of `make views`. Values below are read from each run's spec/values.csv. The decks are
 benches/CELL_{clk,noise,hold}.sp, written by ifdyn/benches.py.
 
 Every bench drives Y into four extracted sg13g2_inv_1 inputs with 50 ps edges. The CLK bench asserts
@@ -11,12 +11,12 @@ judged, so "worst" is the worst over inputs and cycles.
 
 | cell | figure | limit | tt 1.2 V 25 C | ss 1.08 V 125 C | ss 1.08 V -40 C | fs 1.32 V 125 C |
 |---|---|---|---|---|---|---|
-| ifdyn_sfld_or8_1 | CLK to Y, worst | at most 0.5 ns (tt), 1.0 ns (ss) | 0.127 ns | 0.201 ns | 0.199 ns | |
-| ifdyn_sfld_or8_1 | precharge to 0.9 VDD | at most 0.25 ns (ss) | | 0.118 ns | | |
+| ifdyn_sfld_or8_1 | CLK to Y, worst | at most 0.5 ns (tt), 1.0 ns (ss) | 0.127 ns | 0.200 ns | 0.198 ns | |
+| ifdyn_sfld_or8_1 | precharge to 0.9 VDD | at most 0.25 ns (ss) | | 0.117 ns | | |
 | ifdyn_sfld_or8_1 | DC input level rejected | at least 0.40 V | 0.567 V | 0.529 V | | |
 | ifdyn_sfld_or8_1 | keeper hold margin | at least 0.10 V (fs) | | | | 0.682 V |
-| ifdyn_dfd_or8_1 | CLK to Y, worst | at most 0.5 ns (tt), 1.0 ns (ss) | 0.457 ns | 0.900 ns | no evaluation in 10 ns (pending) | |
-| ifdyn_dfd_or8_1 | precharge to 0.9 VDD | at most 0.25 ns (ss) | | 0.199 ns | | |
+| ifdyn_dfd_or8_1 | CLK to Y, worst | at most 0.5 ns (tt), 1.0 ns (ss) | 0.455 ns | 0.896 ns | no evaluation in 10 ns (pending) | |
+| ifdyn_dfd_or8_1 | precharge to 0.9 VDD | at most 0.25 ns (ss) | | 0.198 ns | | |
 | ifdyn_dfd_or8_1 | DC input level rejected | at least 0.40 V | 0.598 V or more | 0.538 V | | |
 | ifdyn_dfd_or8_1 | keeper hold margin | at least 0.10 V (fs) | | | | 0.594 V |
 
@@ -27,8 +27,8 @@ Notes on reading the table:
   inverter (its devices as the circuit sizes them, DC), so the limit holds N at the switching point plus
   0.10 V. signoff notes the replica as kit devices that are in no layout.
 - The DFD figures at ss between -40 C and 125 C come from `signoff sim signoff/ifdyn.toml dfd_or8_clk
-  --corner ss --at temp=...`: 6.28 ns at 0 C, 3.15 ns at 25 C, 1.12 ns at 100 C, 1.02 ns at 110 C,
-  0.98 ns at 115 C; at -20 C and -40 C Y did not rise within 10 ns. At tt it gave 0.71 ns at -40 C and
+  --corner ss --at temp=...`: 6.26 ns at 0 C, 3.14 ns at 25 C, 1.12 ns at 100 C, 1.02 ns at 110 C,
+  0.97 ns at 115 C; at -20 C and -40 C Y did not rise within 10 ns. At tt it gave 0.71 ns at -40 C and
   0.53 ns at 0 C. doc/cells.md turns these into the operating range.
 
 ## Second simulation

@@ -6,5 +6,5 @@ the CLK bench over every input (reports/bench.md). Run: `signoff run signoff/ifd
 
 | cell | width | area | devices | CLK to Y, tt | CLK to Y, ss 125 C |
 |---|---|---|---|---|---|
-| ifdyn_sfld_or8_1 | 7.20 um | 27.216 um2 | 12 | 0.127 ns | 0.201 ns |
-| ifdyn_dfd_or8_1 | 13.44 um | 50.803 um2 | 23 | 0.457 ns | 0.900 ns |
+| ifdyn_sfld_or8_1 | 7.20 um | 27.216 um2 | 12 | 0.127 ns | 0.200 ns |
+| ifdyn_dfd_or8_1 | 13.44 um | 50.803 um2 | 23 | 0.455 ns | 0.896 ns |

@@ -9,8 +9,10 @@ Floor plan, bottom to top:
   NMOS band: legs (and DIODE, MIRROR fingers) in one strip of shared diffusion; the inverter's NMOS on its own
   N bus: Metal1 over the N contacts of the legs, out to the precharge, keeper and the inverter's gate
   input pads: poly contacts, with the input pins on Metal1 running up to the VDD rail's spacing
-  keeper pad: the keeper's poly contact, tied to Y by a Metal1 track
-  PMOS band: precharge (CLK), keeper (Y) and the inverter's PMOS in one strip
+  keeper pad: the keeper's poly contact, tied to Y by a Metal1 track; in the DFD the same gate line runs
+  down to FEEDBACK, beside the inverter's NMOS, whose drain joins the F bus
+  PMOS band: precharge (CLK), keeper (Y) and the inverter's PMOS (one or two fingers, joined by a poly
+  bridge above the band) in one strip
   VDD rail and NWell tap
 """
 from dataclasses import dataclass, field
@@ -150,6 +152,8 @@ class DominoLayout:
         # apart; for a long gate (the DFD keeper), its contacts by Cnt.f, and the contact's taller
         # Activ beside its narrow gate's poly by Gat.d.
         invp = [d for d in c.role("inv") if d.kind == "pmos"]
+        if len(invp) > 2:
+            raise ValueError(f"{c.name}: the output stage draws at most two inverter PMOS fingers")
         gates = {"g1": c.role("precharge")[0], "g3": c.role("keeper")[0]}
         keys = ["c0", "g1", "c2", "g3", "c4"]
         for k, d in enumerate(invp):

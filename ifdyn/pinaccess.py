@@ -81,6 +81,10 @@ def run(lef, folder):
     lef = Path(lef).resolve()
     if not lef.is_file():
         raise PinAccessError(f"no LEF {lef}")
+    for needed in (PLATFORM / "lef" / "sg13g2_tech.lef", PLATFORM / "lef" / "sg13g2_stdcell.lef",
+                   PLATFORM / "make_tracks.tcl"):
+        if not needed.is_file():
+            raise PinAccessError(f"platform file missing: {needed}")
     name, width, pins = macro(lef.read_text())
     verilog, tcl, count = scripts(lef, name, width, pins)
     folder = Path(folder)

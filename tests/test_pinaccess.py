@@ -38,3 +38,10 @@ def test_boxed_clk_pin_has_no_access_point(tmp_path):
     r = run(BOXED, tmp_path / "run")
     assert r["no_access"] > 0
     assert r["messages"] and all("/CLK " in m for m in r["messages"])
+
+
+def test_missing_platform_fails(tmp_path, monkeypatch):
+    import ifdyn.pinaccess as pinaccess
+    monkeypatch.setattr(pinaccess, "PLATFORM", tmp_path / "noplatform")
+    with pytest.raises(PinAccessError, match="platform file missing"):
+        run(BOXED, tmp_path / "run")

@@ -3,8 +3,9 @@
 Pins: every Metal1 region that carries the pin's label (Metal1.text) in the top cell, as rectangles.
 OBS: every other Metal1 region, and Metal2 over each dynamic node's Metal1, so that the router runs no
 Metal2 wire along the dynamic node. The Metal2 OBS keeps PIN_CLEARANCE from every pin, so that a Via1
-and its Metal2 landing fit on the pin at every placement against the platform's Metal2 tracks. Sizes, site and symmetry come from the
-row template; pin directions and antenna gate areas from the circuit description.
+and its Metal2 landing fit on the pin at every placement against the platform's Metal2 tracks. Sizes,
+site and symmetry come from the row template; pin directions and antenna gate areas from the circuit
+description.
 """
 import json
 

@@ -1,7 +1,7 @@
 # ifdyn: `make` builds every view and runs signoff's drawn checks; `make test` runs the tests and the
 # whole sign-off. Views are built under build/; `make update` copies the ones that are committed.
 PY ?= $(or $(PYTHON_EXE),python3)
-CELLS := ifdyn_sfld_or8_1 ifdyn_dfd_or8_1 ifdyn_dpd_or16_1
+CELLS := ifdyn_sfld_or8_1 ifdyn_sfld_or16_1 ifdyn_dfd_or8_1 ifdyn_dpd_or16_1 ifdyn_ccd_or16_1
 CONFIG := signoff/ifdyn.toml
 STUDY := signoff/ifdyn_study.toml
 VENV := build/venv
@@ -9,7 +9,7 @@ VENV_PY := $(VENV)/bin/python
 REQUIREMENTS := tests/requirements.txt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds spice cdl verilog lef benches views drawn signoff study pinaccess test pytest update clean
+.PHONY: all gds spice cdl verilog lef benches views drawn signoff study energy pinaccess test pytest update clean
 all: views drawn
 
 gds:
@@ -39,6 +39,12 @@ pinaccess: $(CELLS:%=pinaccess-%)
 pinaccess-%: lef
 	$(PY) -m ifdyn.pinaccess --out build/pinaccess build/lef/$*.lef
 
+# Energy and hold leakage of the OR16 cells against the kit's tree, on extracted netlists (tt).
+ENERGY_CELLS := ifdyn_ccd_or16_1 ifdyn_sfld_or16_1 sg13g2_nor4_1 sg13g2_nand4_1 sg13g2_inv_1
+energy: views
+	signoff extract $(CONFIG) $(ENERGY_CELLS)
+	$(PY) -m ifdyn.studies.energy --out build/studies/ccd_energy.md
+
 # Study rows and corners outside the library's sign-off (fs keeper hold).
 study: views
 	signoff run $(STUDY)
@@ -62,6 +68,7 @@ test: pytest views
 	@status=0; $(MAKE) --no-print-directory -j$$(nproc) pinaccess || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	signoff run $(STUDY) || status=$$?; \
+	$(MAKE) --no-print-directory energy || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 update: views

@@ -2,6 +2,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 import klayout.db as db
 
 from conftest import ROOT
@@ -68,8 +70,19 @@ def test_garbled_gds_is_one_line(tmp_path):
     assert snapshot(out) == before
 
 
-def test_family_without_layout_fails_plainly(tmp_path):
-    done = run_build("gds", "ifdyn_ccd_or16_1", "--out", str(tmp_path))
+def test_layout_refusal_fails_plainly(tmp_path):
+    # The CCD layout draws an even fan-in only (A would end the legs' strip): one line, exit 2, no file.
+    done = run_build("gds", "ifdyn_ccd_or5_1", "--out", str(tmp_path))
     assert done.returncode == 2
-    assert done.stderr.strip().count("\n") == 0 and "no layout generator" in done.stderr
+    assert done.stderr.strip().count("\n") == 0 and "odd fan-in" in done.stderr
     assert not list(tmp_path.rglob("*.gds"))
+
+
+def test_family_without_layout_is_refused(kit):
+    from dataclasses import replace
+    from ifdyn.circuits import by_name
+    from ifdyn.layout.domino import build as build_layout
+    from ifdyn.template import measure_gds
+    c = replace(by_name("ifdyn_sfld_or4_1"), family="nofamily")
+    with pytest.raises(ValueError, match="no layout generator"):
+        build_layout(kit, measure_gds(kit), c)

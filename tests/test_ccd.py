@@ -84,3 +84,21 @@ def test_clock_energy_against_hand_figure(tmp_path):
 def test_model_value_missing_fails():
     with pytest.raises(ValueError):
         model_value(".model sg13g2_lv_nmos_psp psp103va type = +1\n", "sg13g2_lv_nmos_psp", "toxo")
+
+
+def test_cut_variants():
+    from ifdyn.circuits import ccd
+    n = ccd.circuit(16)
+    assert n.device("DIODE0").s == "D0" and n.device("CUTN0").d == "D0"
+    for k in range(2):
+        diode, cut = n.device(f"DIODE{k}"), n.device(f"CUTN{k}")
+        assert (diode.d, diode.g, diode.kind) == ("A", "A", "nmos")
+        assert (cut.g, cut.s, cut.kind) == ("N", "VSS", "nmos")
+    assert n.device("EVAL").s == "VDD" and not [d for d in n.devices if d.name == "CUT"]
+    y = ccd.circuit(16, cut="y", diode_fingers=1)
+    assert (y.device("CUT").g, y.device("CUT").d, y.device("EVAL").s) == ("Y", "X1", "X1")
+    assert y.device("DIODE0").s == "VSS"
+    none = ccd.circuit(16, cut="none", diode_fingers=1)
+    assert not [d for d in none.devices if d.role == "cut"] and none.device("EVAL").s == "VDD"
+    with pytest.raises(ValueError):
+        ccd.circuit(16, cut="both")

@@ -19,7 +19,7 @@ def test_missing_log(tmp_path, kit):
         run(kit, tmp_path / "none.gds", tmp_path / "none.cdl", "none", tmp_path / "run")
 
 
-@pytest.mark.parametrize("cell", ["ifdyn_sfld_or8_1", "ifdyn_dfd_or8_1", "ifdyn_dpd_or16_1"])
+@pytest.mark.parametrize("cell", ["ifdyn_sfld_or8_1", "ifdyn_dfd_or8_1", "ifdyn_dpd_or16_1", "ifdyn_ccd_or16_1"])
 def test_cdl_matches_spice_does_not(tmp_path, kit, cell):
     from ifdyn.build import build
     build([cell], ["gds"], tmp_path)

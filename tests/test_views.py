@@ -9,7 +9,7 @@ from ifdyn.circuits import by_name
 from ifdyn.layout.domino import build as build_layout
 from ifdyn.template import measure_gds
 
-CELLS = [f"ifdyn_{f}_or{n}_1" for f in ("sfld", "dfd", "dpd") for n in (4, 8, 16)]
+CELLS = [f"ifdyn_{f}_or{n}_1" for f in ("sfld", "dfd", "dpd", "ccd") for n in (4, 8, 16)]
 
 
 @pytest.fixture(scope="module")

@@ -9,8 +9,14 @@ It inverts CLK itself (CKP, CKN), and the mirror ratio is set by the sizes of DI
 reference current.
 
 The reference lets the first stage draw current through the diode for the rest of evaluation once an
-input has fallen. CUT, a PMOS gated by Y in series with EVAL, stops it once Y has risen; Y then stays
-high because N has no pull-up left (KEEPY is off) and MIRROR keeps it low while A decays."""
+input has fallen. Two ways of cutting it are built (`cut`), and reports/ccd_sizing.md compares them:
+  "y": CUT, a PMOS gated by Y in series with EVAL, stops it once Y has risen; Y then stays high because
+       N has no pull-up left (KEEPY is off) and MIRROR keeps it low while A decays.
+  "n": CUTN, an NMOS gated by N under each diode finger (DIODEk A->Dk, CUTNk Dk->VSS), stops it once N
+       has fallen; A then rises to VDD through the conducting leg, which holds MIRROR fully on. It is
+       monotonic: N only falls in evaluation, so CUTN only turns off. It feeds back: as N falls, the
+       diode lets go of A and the mirror pulls N harder.
+  "none": the reference."""
 from dataclasses import dataclass, replace
 
 from .base import Circuit, Device, cell_name
@@ -21,9 +27,11 @@ from . import sizes as S
 class Sizes:
     leg_w: int = S.CCD_LEG_W
     eval_w: int = S.CCD_EVAL_W
-    cut_w: int = S.CCD_CUT_W           # 0: no CUT, as in the reference
+    cut: str = S.CCD_CUT               # "y", "n" or "none" (the reference)
+    cut_w: int = S.CCD_CUT_W           # each CUT or CUTN finger
     dis_w: int = S.CCD_DIS_W
-    diode_w: int = S.CCD_DIODE_W
+    diode_w: int = S.CCD_DIODE_W       # each diode finger
+    diode_fingers: int = S.CCD_DIODE_FINGERS
     mirror_w: int = S.CCD_MIRROR_W
     mirror_fingers: int = S.CCD_MIRROR_FINGERS
     pre_w: int = S.CCD_PRE_W
@@ -42,12 +50,19 @@ def circuit(fanin, drive=1, sizes=None, **changes):
     L = S.L_MIN
     inputs = [f"A{i}_N" for i in range(fanin)]
     # FIRST STAGE
-    top = "X1" if z.cut_w else "VDD"
-    devices = [Device("CUT", "pmos", "X1", "Y", "VDD", z.cut_w, L, "cut")] if z.cut_w else []
+    if z.cut not in ("y", "n", "none"):
+        raise ValueError(f"cut must be 'y', 'n' or 'none', not {z.cut!r}")
+    top = "X1" if z.cut == "y" else "VDD"
+    devices = [Device("CUT", "pmos", "X1", "Y", "VDD", z.cut_w, L, "cut")] if z.cut == "y" else []
     devices.append(Device("EVAL", "pmos", "X", "CLKB", top, z.eval_w, L, "evaluation"))
     devices += [Device(f"LEG{i}", "pmos", "A", pin, "X", z.leg_w, L, "leg") for i, pin in enumerate(inputs)]
-    devices += [Device("DIS", "nmos", "A", "CLKB", "VSS", z.dis_w, L, "predischarge"),
-                Device("DIODE", "nmos", "A", "A", "VSS", z.diode_w, L, "diode")]
+    devices.append(Device("DIS", "nmos", "A", "CLKB", "VSS", z.dis_w, L, "predischarge"))
+    for k in range(z.diode_fingers):
+        if z.cut == "n":
+            devices += [Device(f"DIODE{k}", "nmos", "A", "A", f"D{k}", z.diode_w, L, "diode"),
+                        Device(f"CUTN{k}", "nmos", f"D{k}", "N", "VSS", z.cut_w, L, "cut")]
+        else:
+            devices.append(Device(f"DIODE{k}", "nmos", "A", "A", "VSS", z.diode_w, L, "diode"))
     # SECOND STAGE
     devices += [Device(f"MIRROR{k}", "nmos", "N", "A", "VSS", z.mirror_w, L, "mirror")
                 for k in range(z.mirror_fingers)]

@@ -43,15 +43,19 @@ DPD_INV_P_FINGERS = 2
 DPD_INV_N_W = 150
 
 # CURRENT-COMPARISON
-# Chosen from the schematic sweep in reports/ccd_sizing.md (doc/cells.md); no layout yet.
+# Chosen from the schematic sweep in reports/ccd_sizing.md (doc/cells.md): the N-gated cut, two diode
+# fingers each over its own cut, one mirror finger, and PRE at 0.7 um: at 0.5 um the extracted cell missed
+# the precharge limit (0.2565 ns at ss).
 CCD_LEG_W = 300
-CCD_EVAL_W = 1000
-CCD_CUT_W = 1000
+CCD_EVAL_W = 500
+CCD_CUT = "n"
+CCD_CUT_W = 500          # each cut finger
 CCD_DIS_W = 300
-CCD_DIODE_W = 1000
+CCD_DIODE_W = 500        # each diode finger
+CCD_DIODE_FINGERS = 2
 CCD_MIRROR_W = 500
-CCD_MIRROR_FINGERS = 2
-CCD_PRE_W = 500
+CCD_MIRROR_FINGERS = 1
+CCD_PRE_W = 700
 CCD_KEEPER_W = 300       # each of the two in series
 CCD_KEEPER_L = 130
 CCD_INV_P_W = 840

@@ -392,8 +392,8 @@ class DominoLayout:
 
 
 def build(kit, template, circuit):
-    from . import dfd, dpd
-    kinds = {"sfld": DominoLayout, "dfd": dfd.DfdLayout, "dpd": dpd.DpdLayout}
+    from . import ccd, dfd, dpd
+    kinds = {"sfld": DominoLayout, "dfd": dfd.DfdLayout, "dpd": dpd.DpdLayout, "ccd": ccd.CcdLayout}
     if circuit.family not in kinds:
         raise ValueError(f"{circuit.name}: no layout generator for the {circuit.family} family")
     return kinds[circuit.family](kit, template, circuit).build()

@@ -13,15 +13,29 @@ from ..circuits import ccd, sfld
 WIRE_N_FF = 1.0       # N of the second stage: one mirror and the keeper
 WIRE_A_FF = 3.0       # node A and the legs' common node X, across sixteen PMOS legs
 
-# GRID
-# cut_w = 0 is the reference circuit, whose first stage draws current for the rest of evaluation.
+# GRID: the N-gated cut (CUTN under each of two diode fingers), whose layout the cell draws. The points
+# before it are kept for comparison: the reference ("none") and the Y-gated cut (CUT over EVAL), each at
+# the best point of the previous sweep (the Y-gated cut's chosen point, 76.7 fJ, in its run of issue 8).
 GRID = {
-    "cut_w": [0, 1000],
-    "leg_w": [300, 500],
-    "diode_w": [600, 1000],
+    "eval_w": [500, 700],
+    "dis_w": [300, 500],
+    "diode_w": [400, 500],
+    "cut_w": [500, 700],
     "mirror_fingers": [1, 2],
-    "keeper_l": [130, 500],
 }
+FIXED = {"cut": "n", "diode_fingers": 2, "leg_w": 300, "keeper_l": 130, "pre_w": 500}
+COMPARED = [
+    {"cut": "none", "eval_w": 1000, "leg_w": 300, "diode_w": 1000, "diode_fingers": 1, "mirror_fingers": 2,
+     "keeper_l": 130, "pre_w": 500},
+    {"cut": "y", "cut_w": 1000, "eval_w": 1000, "leg_w": 300, "diode_w": 1000, "diode_fingers": 1,
+     "mirror_fingers": 2, "keeper_l": 130, "pre_w": 500},
+]
+# REFINE: the grid's least-energy point that meets every limit (eval_w=500 dis_w=300 diode_w=500 cut_w=500
+# mirror_fingers=1, PRE 0.5 um) missed the precharge limit once extracted: 0.2565 ns at ss against 0.25 ns,
+# where the schematic gave 0.227 ns. These points change one part of the precharge path each: PRE, the
+# predischarge DIS, and the clock inverter's PMOS that drives DIS's gate.
+BEST = {"eval_w": 500, "dis_w": 300, "diode_w": 500, "cut_w": 500, "mirror_fingers": 1}
+REFINE = [{"pre_w": 600}, {"pre_w": 700}, {"dis_w": 500}, {"clock_p_w": 700}, {"dis_w": 500, "clock_p_w": 700}]
 KEEPER_W = 300        # each of the two keeper devices
 
 
@@ -57,11 +71,17 @@ def tree_bench():
 
 
 def points():
+    for z in COMPARED:
+        yield "ccd " + " ".join(f"{k}={v}" for k, v in z.items()), ccd.circuit(16, keeper_w=KEEPER_W, **z)
     keys = list(GRID)
     for values in itertools.product(*(GRID[k] for k in keys)):
         z = dict(zip(keys, values))
-        label = "ccd " + " ".join(f"{k}={v}" for k, v in z.items())
-        yield label, ccd.circuit(16, keeper_w=KEEPER_W, **z)
+        label = "ccd cut=n " + " ".join(f"{k}={v}" for k, v in z.items())
+        yield label, ccd.circuit(16, keeper_w=KEEPER_W, **{**FIXED, **z})
+    for change in REFINE:
+        z = {**BEST, **change}
+        label = "ccd cut=n " + " ".join(f"{k}={v}" for k, v in z.items())
+        yield label, ccd.circuit(16, keeper_w=KEEPER_W, **{**FIXED, **z})
     # The footless OR16 at the library's SFLD sizes, with the DPD's estimate for a 16-leg N bus.
     yield "sfld or16 (library SFLD sizes)", sfld.circuit(16), (4.0, 0.0)
 

@@ -93,15 +93,16 @@ def run(c, kind, corner, folder, wires):
     return ngspice(deck, corner, folder, f"{kind} at {corner}")
 
 
-def ngspice(deck, corner, folder, what):
-    """Runs a deck (its lines, title first) at a corner in folder; its "name = value" lines, or an error."""
+def ngspice(deck, corner, folder, what, head=None):
+    """Runs a deck (its lines, title first) at a corner in folder; its "name = value" lines, or an error.
+    head replaces the corner's models and the schematic includes (header) when given."""
     folder.mkdir(parents=True, exist_ok=True)
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
         f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi")))
     if not (folder / "cell.spice").exists():
         (folder / "cell.spice").write_text("* no cell of the project's in this run\n")
-    deck = deck[:1] + header(corner) + deck[1:]
+    deck = deck[:1] + (header(corner) if head is None else head) + deck[1:]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     figures = {}

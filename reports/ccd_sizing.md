@@ -8,36 +8,43 @@ Reference, kit tree at tt: input to Y 0.102 ns, 62.154 fJ a cycle, 0.006 fJ an i
 
 | point | clk_tt | clk_ss | clk_ss_cold | precharge_ss | noise_tt | noise_ss | hold_fs | e_cycle_fj | e_clk_fj | e_idle_fj | e_cycle_x | meets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ccd cut_w=0 leg_w=300 diode_w=600 mirror_fingers=1 keeper_l=130 | 0.334 | 0.538 | 0.575 | 0.118 | 0.438 | 0.392 | 0.646 | 163.866 | 3.970 | 7.936 | 2.636 | no |
-| ccd cut_w=0 leg_w=300 diode_w=600 mirror_fingers=1 keeper_l=500 | 0.379 | 0.607 | 0.639 | 0.125 | 0.403 | 0.361 | 0.646 | 167.096 | 3.946 | 7.935 | 2.688 | no |
-| ccd cut_w=0 leg_w=300 diode_w=600 mirror_fingers=2 keeper_l=130 | 0.292 | 0.470 | 0.502 | 0.146 | 0.410 | 0.363 | 0.646 | 165.412 | 3.984 | 7.938 | 2.661 | no |
-| ccd cut_w=0 leg_w=300 diode_w=600 mirror_fingers=2 keeper_l=500 | 0.328 | 0.525 | 0.555 | 0.153 | 0.373 | 0.331 | 0.646 | 168.825 | 4.010 | 7.937 | 2.716 | no |
-| ccd cut_w=0 leg_w=300 diode_w=1000 mirror_fingers=1 keeper_l=130 | 0.421 | 0.686 | 0.742 | 0.114 | 0.480 | 0.435 | 0.646 | 170.545 | 3.966 | 7.939 | 2.744 | yes |
-| ccd cut_w=0 leg_w=300 diode_w=1000 mirror_fingers=1 keeper_l=500 | 0.474 | 0.771 | 0.822 | 0.121 | 0.438 | 0.401 | 0.646 | 173.609 | 4.039 | 7.938 | 2.793 | yes |
-| ccd cut_w=0 leg_w=300 diode_w=1000 mirror_fingers=2 keeper_l=130 | 0.342 | 0.556 | 0.603 | 0.137 | 0.445 | 0.401 | 0.646 | 171.283 | 3.984 | 7.941 | 2.756 | yes |
-| ccd cut_w=0 leg_w=300 diode_w=1000 mirror_fingers=2 keeper_l=500 | 0.382 | 0.619 | 0.663 | 0.144 | 0.405 | 0.367 | 0.646 | 174.440 | 3.956 | 7.939 | 2.807 | no |
-| ccd cut_w=0 leg_w=500 diode_w=600 mirror_fingers=1 keeper_l=130 | 0.302 | 0.483 | 0.508 | 0.120 | 0.408 | 0.352 | 0.646 | 202.367 | 3.983 | 8.004 | 3.256 | no |
-| ccd cut_w=0 leg_w=500 diode_w=600 mirror_fingers=1 keeper_l=500 | 0.338 | 0.536 | 0.556 | 0.125 | 0.373 | 0.325 | 0.646 | 205.714 | 3.952 | 8.002 | 3.310 | no |
-| ccd cut_w=0 leg_w=500 diode_w=600 mirror_fingers=2 keeper_l=130 | 0.269 | 0.428 | 0.451 | 0.148 | 0.380 | 0.325 | 0.646 | 204.257 | 3.991 | 8.006 | 3.286 | no |
-| ccd cut_w=0 leg_w=500 diode_w=600 mirror_fingers=2 keeper_l=500 | 0.297 | 0.471 | 0.490 | 0.155 | 0.345 | 0.295 | 0.645 | 207.739 | 3.975 | 8.004 | 3.342 | no |
-| ccd cut_w=0 leg_w=500 diode_w=1000 mirror_fingers=1 keeper_l=130 | 0.360 | 0.580 | 0.621 | 0.114 | 0.445 | 0.394 | 0.646 | 213.800 | 3.964 | 8.015 | 3.440 | no |
-| ccd cut_w=0 leg_w=500 diode_w=1000 mirror_fingers=1 keeper_l=500 | 0.402 | 0.645 | 0.680 | 0.119 | 0.405 | 0.363 | 0.646 | 217.025 | 3.977 | 8.012 | 3.492 | no |
-| ccd cut_w=0 leg_w=500 diode_w=1000 mirror_fingers=2 keeper_l=130 | 0.301 | 0.484 | 0.517 | 0.137 | 0.412 | 0.363 | 0.646 | 215.054 | 3.979 | 8.016 | 3.460 | no |
-| ccd cut_w=0 leg_w=500 diode_w=1000 mirror_fingers=2 keeper_l=500 | 0.333 | 0.532 | 0.562 | 0.143 | 0.375 | 0.329 | 0.645 | 218.446 | 4.018 | 8.014 | 3.515 | no |
-| ccd cut_w=1000 leg_w=300 diode_w=600 mirror_fingers=1 keeper_l=130 | 0.450 | 0.723 | 0.755 | 0.116 | 0.452 | 0.399 | 0.646 | 74.678 | 3.931 | 12.319 | 1.202 | no |
-| ccd cut_w=1000 leg_w=300 diode_w=600 mirror_fingers=1 keeper_l=500 | 0.502 | 0.804 | 0.830 | 0.119 | 0.410 | 0.367 | 0.646 | 79.667 | 3.907 | 12.307 | 1.282 | no |
-| ccd cut_w=1000 leg_w=300 diode_w=600 mirror_fingers=2 keeper_l=130 | 0.400 | 0.643 | 0.669 | 0.131 | 0.417 | 0.367 | 0.646 | 73.732 | 3.952 | 12.330 | 1.186 | no |
-| ccd cut_w=1000 leg_w=300 diode_w=600 mirror_fingers=2 keeper_l=500 | 0.442 | 0.708 | 0.733 | 0.134 | 0.377 | 0.333 | 0.646 | 78.515 | 3.955 | 12.320 | 1.263 | no |
-| ccd cut_w=1000 leg_w=300 diode_w=1000 mirror_fingers=1 keeper_l=130 | 0.565 | 0.914 | 0.963 | 0.115 | 0.504 | 0.451 | 0.646 | 80.418 | 3.902 | 12.318 | 1.294 | no |
-| ccd cut_w=1000 leg_w=300 diode_w=1000 mirror_fingers=1 keeper_l=500 | 0.621 | 1.009 | 1.056 | 0.117 | 0.450 | 0.411 | 0.646 | 85.261 | 3.947 | 12.305 | 1.372 | no |
-| ccd cut_w=1000 leg_w=300 diode_w=1000 mirror_fingers=2 keeper_l=130 | 0.464 | 0.753 | 0.795 | 0.130 | 0.459 | 0.411 | 0.646 | 76.668 | 3.937 | 12.342 | 1.234 | yes |
-| ccd cut_w=1000 leg_w=300 diode_w=1000 mirror_fingers=2 keeper_l=500 | 0.509 | 0.825 | 0.867 | 0.133 | 0.410 | 0.371 | 0.646 | 81.366 | 3.906 | 12.331 | 1.309 | no |
-| ccd cut_w=1000 leg_w=500 diode_w=600 mirror_fingers=1 keeper_l=130 | 0.437 | 0.701 | 0.721 | 0.111 | 0.420 | 0.361 | 0.646 | 78.408 | 3.944 | 13.592 | 1.262 | no |
-| ccd cut_w=1000 leg_w=500 diode_w=600 mirror_fingers=1 keeper_l=500 | 0.480 | 0.765 | 0.780 | 0.115 | 0.380 | 0.329 | 0.646 | 83.560 | 3.896 | 13.580 | 1.344 | no |
-| ccd cut_w=1000 leg_w=500 diode_w=600 mirror_fingers=2 keeper_l=130 | 0.396 | 0.633 | 0.651 | 0.127 | 0.387 | 0.329 | 0.646 | 77.475 | 3.954 | 13.601 | 1.247 | no |
-| ccd cut_w=1000 leg_w=500 diode_w=600 mirror_fingers=2 keeper_l=500 | 0.430 | 0.685 | 0.700 | 0.130 | 0.347 | 0.297 | 0.645 | 82.429 | 3.987 | 13.592 | 1.326 | no |
-| ccd cut_w=1000 leg_w=500 diode_w=1000 mirror_fingers=1 keeper_l=130 | 0.518 | 0.834 | 0.873 | 0.111 | 0.469 | 0.409 | 0.646 | 83.171 | 3.921 | 13.616 | 1.338 | no |
-| ccd cut_w=1000 leg_w=500 diode_w=1000 mirror_fingers=1 keeper_l=500 | 0.566 | 0.912 | 0.945 | 0.115 | 0.417 | 0.371 | 0.646 | 88.517 | 3.917 | 13.602 | 1.424 | no |
-| ccd cut_w=1000 leg_w=500 diode_w=1000 mirror_fingers=2 keeper_l=130 | 0.441 | 0.710 | 0.740 | 0.127 | 0.424 | 0.371 | 0.646 | 80.036 | 3.946 | 13.635 | 1.288 | no |
-| ccd cut_w=1000 leg_w=500 diode_w=1000 mirror_fingers=2 keeper_l=500 | 0.478 | 0.769 | 0.796 | 0.130 | 0.380 | 0.335 | 0.645 | 85.026 | 3.941 | 13.624 | 1.368 | no |
+| ccd cut=none eval_w=1000 leg_w=300 diode_w=1000 diode_fingers=1 mirror_fingers=2 keeper_l=130 pre_w=500 | 0.342 | 0.556 | 0.603 | 0.137 | 0.445 | 0.401 | 0.646 | 171.283 | 3.984 | 7.941 | 2.756 | yes |
+| ccd cut=y cut_w=1000 eval_w=1000 leg_w=300 diode_w=1000 diode_fingers=1 mirror_fingers=2 keeper_l=130 pre_w=500 | 0.464 | 0.753 | 0.795 | 0.130 | 0.459 | 0.411 | 0.646 | 76.668 | 3.937 | 12.342 | 1.234 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=1 | 0.406 | 0.641 | 0.659 | 0.227 | 0.450 | 0.397 | 0.646 | 75.716 | 3.984 | 6.780 | 1.218 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=2 | 0.353 | 0.561 | 0.590 | 0.262 | 0.417 | 0.367 | 0.646 | 78.016 | 3.981 | 6.782 | 1.255 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=1 | 0.442 | 0.696 | 0.714 | 0.243 | 0.452 | 0.399 | 0.646 | 78.745 | 3.965 | 6.781 | 1.267 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=2 | 0.372 | 0.591 | 0.621 | 0.279 | 0.422 | 0.369 | 0.646 | 80.390 | 3.972 | 6.783 | 1.293 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 | 0.433 | 0.684 | 0.701 | 0.227 | 0.466 | 0.413 | 0.646 | 77.033 | 3.979 | 6.780 | 1.239 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=2 | 0.369 | 0.589 | 0.618 | 0.263 | 0.431 | 0.382 | 0.646 | 78.925 | 3.978 | 6.782 | 1.270 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=1 | 0.478 | 0.752 | 0.767 | 0.244 | 0.471 | 0.418 | 0.646 | 80.441 | 3.958 | 6.781 | 1.294 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=2 | 0.393 | 0.626 | 0.655 | 0.280 | 0.436 | 0.386 | 0.646 | 81.510 | 3.969 | 6.783 | 1.311 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=1 | 0.417 | 0.659 | 0.678 | 0.216 | 0.450 | 0.397 | 0.646 | 76.232 | 3.890 | 7.165 | 1.227 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=2 | 0.363 | 0.579 | 0.609 | 0.246 | 0.417 | 0.367 | 0.646 | 78.145 | 3.907 | 7.169 | 1.257 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=1 | 0.454 | 0.714 | 0.733 | 0.233 | 0.452 | 0.399 | 0.646 | 79.296 | 3.892 | 7.166 | 1.276 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=2 | 0.383 | 0.609 | 0.640 | 0.263 | 0.422 | 0.369 | 0.646 | 80.533 | 3.895 | 7.170 | 1.296 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 | 0.444 | 0.703 | 0.720 | 0.217 | 0.466 | 0.413 | 0.646 | 77.539 | 3.890 | 7.166 | 1.248 | yes |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=2 | 0.380 | 0.607 | 0.637 | 0.246 | 0.431 | 0.382 | 0.646 | 79.028 | 3.902 | 7.170 | 1.271 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=1 | 0.489 | 0.771 | 0.787 | 0.234 | 0.471 | 0.418 | 0.646 | 80.967 | 3.885 | 7.167 | 1.303 | yes |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=2 | 0.404 | 0.644 | 0.675 | 0.264 | 0.436 | 0.386 | 0.646 | 81.611 | 3.892 | 7.171 | 1.313 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=1 | 0.379 | 0.597 | 0.612 | 0.232 | 0.445 | 0.392 | 0.646 | 76.401 | 3.875 | 7.106 | 1.229 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=2 | 0.330 | 0.524 | 0.549 | 0.267 | 0.415 | 0.365 | 0.646 | 78.781 | 3.891 | 7.108 | 1.268 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=1 | 0.412 | 0.647 | 0.662 | 0.248 | 0.448 | 0.397 | 0.646 | 79.412 | 3.872 | 7.106 | 1.278 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=2 | 0.348 | 0.551 | 0.577 | 0.284 | 0.417 | 0.367 | 0.646 | 81.164 | 3.881 | 7.109 | 1.306 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 | 0.402 | 0.635 | 0.649 | 0.232 | 0.459 | 0.409 | 0.646 | 77.663 | 3.873 | 7.106 | 1.250 | yes |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=2 | 0.345 | 0.549 | 0.574 | 0.268 | 0.427 | 0.380 | 0.646 | 79.668 | 3.887 | 7.109 | 1.282 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=1 | 0.443 | 0.697 | 0.710 | 0.249 | 0.462 | 0.411 | 0.646 | 81.049 | 3.870 | 7.107 | 1.304 | yes |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=2 | 0.367 | 0.582 | 0.608 | 0.285 | 0.431 | 0.382 | 0.646 | 82.242 | 3.880 | 7.109 | 1.323 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=1 | 0.389 | 0.614 | 0.630 | 0.221 | 0.445 | 0.392 | 0.646 | 77.035 | 3.906 | 7.659 | 1.239 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=2 | 0.340 | 0.541 | 0.567 | 0.251 | 0.415 | 0.365 | 0.646 | 78.992 | 3.912 | 7.663 | 1.271 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=1 | 0.422 | 0.664 | 0.680 | 0.238 | 0.448 | 0.397 | 0.646 | 80.055 | 3.896 | 7.660 | 1.288 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=2 | 0.358 | 0.568 | 0.595 | 0.268 | 0.417 | 0.367 | 0.646 | 81.392 | 3.908 | 7.663 | 1.310 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 | 0.412 | 0.652 | 0.667 | 0.221 | 0.459 | 0.409 | 0.646 | 78.272 | 3.901 | 7.660 | 1.259 | yes |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=2 | 0.355 | 0.566 | 0.592 | 0.251 | 0.427 | 0.380 | 0.646 | 79.849 | 3.907 | 7.663 | 1.285 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=1 | 0.453 | 0.714 | 0.727 | 0.238 | 0.462 | 0.411 | 0.646 | 81.663 | 3.889 | 7.660 | 1.314 | yes |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=2 | 0.377 | 0.599 | 0.625 | 0.268 | 0.431 | 0.382 | 0.646 | 82.444 | 3.906 | 7.664 | 1.326 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 pre_w=600 | 0.435 | 0.689 | 0.705 | 0.203 | 0.466 | 0.413 | 0.646 | 78.261 | 4.273 | 7.022 | 1.259 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 pre_w=700 | 0.438 | 0.693 | 0.709 | 0.184 | 0.466 | 0.413 | 0.646 | 79.432 | 4.564 | 7.262 | 1.278 | yes |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 | 0.444 | 0.703 | 0.720 | 0.217 | 0.466 | 0.413 | 0.646 | 77.539 | 3.890 | 7.166 | 1.248 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 clock_p_w=700 | 0.434 | 0.687 | 0.704 | 0.219 | 0.466 | 0.413 | 0.646 | 77.211 | 4.473 | 7.566 | 1.242 | yes |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 clock_p_w=700 | 0.446 | 0.706 | 0.724 | 0.207 | 0.466 | 0.413 | 0.646 | 77.863 | 4.582 | 8.208 | 1.253 | yes |
 | sfld or16 (library SFLD sizes) | 0.184 | 0.299 | 0.297 | 0.218 | 0.513 | 0.479 | 0.682 | 69.541 | 2.492 | 2.064 | 1.119 | yes |

@@ -24,7 +24,7 @@ First review of the plan
      - clock inverters and static clock gates (lgcp net3) read as dynamic nodes
      - high
      - clock nets found first and never dynamic; a precharged net needs a data-gated pull-down
-     - not built yet: decks (DYN.1), footed OR8, CCD, stdcell sweep
+     - not built yet: decks (DYN.1), footed OR8, stdcell sweep (the CCD OR16 is built)
    * - F2
      - a secondary precharge makes the AND3 stack node a keeper-less dynamic node
      - high
@@ -40,7 +40,7 @@ First review of the plan
      - the CCD has no legs, so K is undefined and its inputs read as footless
      - high
      - legs are paths of data-gated devices, internal nets included; footless judged per pin
-     - not built yet: CCD OR16, DYN.2-3
+     - not built yet: DYN.2-3 (the CCD OR16 is built and in the library's sign-off)
    * - F5
      - BLK.1 demands a domino output on CLK pins
      - high
@@ -169,7 +169,7 @@ Measurements of the first landing
      - high
      - 0.23 um from a pin to any Metal2 OBS, a Via1 landing on every pin
      - ``make pinaccess`` (ifdyn/pinaccess.py, run by ``make test``): OpenROAD's pin access on every
-       library cell (SFLD OR8, DFD OR8, DPD OR16) at every 5 nm phase against the 0.42 um Metal2 tracks,
+       library cell (SFLD OR8 and OR16, DFD OR8, DPD OR16, CCD OR16) at every 5 nm phase against the 0.42 um Metal2 tracks,
        in both row orientations, finds an access point for every pin; tests/test_pinaccess.py shows
        that the LEF as first landed (tests/cases/pinaccess) fails on CLK. The CLK pin now has room for
        a Via1's Metal1 at M1.b from both neighbours, and the Metal2 OBS keeps 0.23 um from every pin.
@@ -207,8 +207,10 @@ Review of the amended plan
      - high
      - benches stated by pin sense
      - ifdyn/benches.py drives each input from its rest level (high for ``_N`` pins) and asserts
-       it away from rest; tests/test_benches.py runs each deck on a stand-in cell of both senses.
-       The CCD is not built yet
+       it away from rest; tests/test_benches.py runs each deck on a stand-in cell of both senses. On the
+       extracted CCD OR16 (``_N`` inputs) the cell-limit rows of signoff/ifdyn.toml and
+       signoff/ifdyn_study.toml pass: CLK to Y 0.48 ns at tt and 0.81 ns at ss -40 C, precharge
+       0.21 ns, DC noise 0.41 V at ss, keeper hold 0.65 V at fs (reports/bench.md)
    * - V5
      - a dual-rail ``legal`` without pair terms excludes no path
      - medium

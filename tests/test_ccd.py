@@ -102,3 +102,15 @@ def test_cut_variants():
     assert not [d for d in none.devices if d.role == "cut"] and none.device("EVAL").s == "VDD"
     with pytest.raises(ValueError):
         ccd.circuit(16, cut="both")
+
+
+def test_layout_draws_the_n_gated_cut_only(kit):
+    from ifdyn.circuits import ccd
+    from ifdyn.layout.domino import build as build_layout
+    from ifdyn.template import measure_gds
+    template = measure_gds(kit)
+    for changes in ({"cut": "y", "diode_fingers": 1}, {"mirror_fingers": 2}):
+        with pytest.raises(ValueError, match="N-gated cut"):
+            build_layout(kit, template, ccd.circuit(16, **changes))
+    b = build_layout(kit, template, ccd.circuit(16))
+    assert b.dynamic == ("N", "N_L2") and set(b.nets) >= {"N", "N_L2", "A"}

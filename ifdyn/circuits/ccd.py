@@ -1,12 +1,12 @@
 """Current-comparison domino OR (the domino paper section 8, after Peiravi and Asyaei): a first stage in
-which the active-low inputs pull node A up through their PMOS legs while a diode-connected NMOS (DIODE)
-holds it, and a second stage, a footless domino of one leg, in which MIRROR (gated by A) discharges N.
+which the active-low inputs pull node A up through their PMOS legs while diode-connected NMOS fingers
+(DIODE0, ...) hold it, and a second stage, a footless domino of one leg, in which MIRROR (gated by A) discharges N.
 A is predischarged by DIS while CLK is low. The keeper is two PMOS in series, KEEPY gated by Y and KEEPA
 gated by A, so that it weakens as soon as A rises.
 
 The reference shares a clock inverter and a reference circuit among many gates; this cell stands alone.
-It inverts CLK itself (CKP, CKN), and the mirror ratio is set by the sizes of DIODE and MIRROR, not by a
-reference current.
+It inverts CLK itself (CKP, CKN), and the mirror ratio is set by the sizes of the diode fingers and
+MIRROR, not by a reference current.
 
 The reference lets the first stage draw current through the diode for the rest of evaluation once an
 input has fallen. Two ways of cutting it are built (`cut`), and reports/ccd_sizing.md compares them:
@@ -16,7 +16,8 @@ input has fallen. Two ways of cutting it are built (`cut`), and reports/ccd_sizi
        has fallen; A then rises to VDD through the conducting leg, which holds MIRROR fully on. It is
        monotonic: N only falls in evaluation, so CUTN only turns off. It feeds back: as N falls, the
        diode lets go of A and the mirror pulls N harder.
-  "none": the reference."""
+  "none": the reference.
+The library's cell is "n" (ifdyn/circuits/sizes.py); ifdyn/layout/ccd.py draws that variant only."""
 from dataclasses import dataclass, replace
 
 from .base import Circuit, Device, cell_name

@@ -16,8 +16,8 @@ Three blocks, left to right:
       line, and on L2 from that line to the cut gates and the mirror's drain. Y runs on C1 from KEEPY's
       pad to the output column, which is the Y pin.
 
-PRE's gate gets CLK over a poly line above the PMOS band that starts at the CKP/CKN line: every device it
-passes over is at most 0.5 um wide, so the line clears their gate ends by Gat.b. The levels L1, L2 and C1
+PRE's gate gets CLK over a poly line above the PMOS band that starts at the CKP/CKN line. It runs Gat.b
+above the highest gate end under it (CKP, EVAL, the legs, PRE); INVP, the widest PMOS, lies beyond PRE. The levels L1, L2 and C1
 lie between the NMOS and PMOS bands, one Metal1 width and M1.b apart. A contact on a track has Metal1
 beyond it by M1.c1 along the track and none across it; a pad at a track's end therefore sits off its
 poly line, away from the column beside it.

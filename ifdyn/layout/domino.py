@@ -1,6 +1,6 @@
 """Layout of the wide-OR domino cells on the row template, with klayout.db. This module draws the
 standard footless cell and everything the families share; ifdyn.layout.dfd and ifdyn.layout.dpd add
-their feet.
+their feet, and ifdyn.layout.ccd draws the current-comparison cell on its own floor plan.
 
 Every coordinate is in nm and follows from the kit's rule values (ifdyn.kit) and the row template
 measured from sg13g2_stdcell (ifdyn.template); no rule number is typed here.

@@ -1,17 +1,18 @@
 # ifdyn
 
 Dynamic-logic QA for IHP SG13G2 cell libraries, proved on a library of wide fan-in domino cells that
-abut sg13g2_stdcell. Built so far: the row template, ifdyn_sfld_or8_1, ifdyn_dfd_or8_1 and
-ifdyn_dpd_or16_1 (GDS, LEF, SPICE, CDL, Verilog), the cell-limit testbenches that signoff runs on their
-extracted netlists (benches/, results in reports/bench.md, operating ranges in doc/cells.md) and
-OpenROAD's pin access on every cell at every placement phase (`make pinaccess`). The CCD OR16 has its
-circuit and a schematic sizing study (doc/cells.md), not yet a layout. The plan's other cells, decks,
+abut sg13g2_stdcell. Built so far: the row template, ifdyn_sfld_or8_1, ifdyn_sfld_or16_1,
+ifdyn_dfd_or8_1, ifdyn_dpd_or16_1 and ifdyn_ccd_or16_1 (GDS, LEF, SPICE, CDL, Verilog), the cell-limit
+testbenches that signoff runs on their extracted netlists (benches/, results in reports/bench.md,
+operating ranges in doc/cells.md), OpenROAD's pin access on every cell at every placement phase
+(`make pinaccess`), and the energy and hold leakage of the CCD and footless OR16 against the kit's
+OR16 tree on extracted netlists (`make energy`, reports/ccd_energy.md). The plan's other cells, decks,
 Liberty and block stand in signoff/pending.
 
 ## Set-up
 
     make        # builds every view under build/ and runs signoff's drawn checks on it
-    make test   # pytest, then both sign-off runs, then prints signoff/pending
+    make test   # pytest, then both sign-off runs, pin access and the energy study, then prints signoff/pending
 
 Run `make` first on a fresh clone. `signoff run` reads the views under build/ and does not build them.
 `make test` makes a Python environment in build/venv on its first run and reuses it until

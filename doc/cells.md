@@ -1,8 +1,10 @@
 # Cells
 
 The library's cells are wide domino ORs at 1.2 V. Each evaluates while CLK is high and precharges while
-it is low. Y is low in precharge and rises in evaluation when an input asserts. Every input must be at
-rest (low) while CLK is low, because the SFLD, DFD and DPD have no clocked foot.
+it is low. Y is low in precharge and rises in evaluation when an input asserts. Every input of the SFLD,
+DFD and DPD must be at rest (low) while CLK is low, because they have no clocked foot. The CCD's inputs
+are active low and may take any level while CLK is low (its EVAL is off then); in evaluation they only
+fall.
 
 Figures below come from the runs named in reports/bench.md (extracted netlists, Y on four sg13g2_inv_1,
 50 ps edges), unless a schematic sweep is named.
@@ -12,12 +14,16 @@ Figures below come from the runs named in reports/bench.md (extracted netlists, 
 | cell | evaluates within the CLK-to-Y limit at | does not |
 |---|---|---|
 | ifdyn_sfld_or8_1 | tt 1.2 V 25 C (0.13 ns), ss 1.08 V at -40 C and 125 C (0.20 ns) | |
+| ifdyn_sfld_or16_1 | tt 1.2 V 25 C (0.15 ns), ss 1.08 V at -40 C and 125 C (0.25 ns) | |
 | ifdyn_dfd_or8_1 | tt 1.2 V from about 0 C up (0.53 ns at 0 C, 0.46 ns at 25 C); ss 1.08 V from about 115 C up (0.97 ns at 115 C, 0.90 ns at 125 C) | ss 1.08 V below about 115 C: 1.02 ns at 110 C, 3.1 ns at 25 C, 6.3 ns at 0 C, no evaluation within 10 ns at -20 C and -40 C; tt at -40 C (0.71 ns) |
+| ifdyn_ccd_or16_1 | tt 1.2 V 25 C (0.48 ns), ss 1.08 V at -40 C (0.81 ns) and 125 C (0.77 ns) | |
 | ifdyn_dpd_or16_1 | tt 1.2 V at 125 C (0.46 ns) | tt below about 110 C: 0.54 ns at 85 C, 0.74 ns at 25 C, 0.86 ns at 0 C, 1.16 ns at -40 C; ss 1.08 V at every temperature: 1.48 ns at 125 C, 2.19 ns at 85 C, no evaluation within 10 ns at 0 C and -40 C |
 
 The ss -40 C row of the DFD and both CLK-to-Y rows of the DPD stand in signoff/pending
 (`ifdyn:spec:dfd_or8_clk_to_y_ss`, `ifdyn:spec:dpd_or16_clk_to_y_tt`, `ifdyn:spec:dpd_or16_clk_to_y_ss`).
-Every other cell-limit row passes for all three cells: precharge, DC input noise and the fs keeper hold.
+Every other cell-limit row passes for all five cells: precharge, DC input noise and the fs keeper hold.
+The footless OR16 is the SFLD generator at fan-in 16 with the OR8's sizes; it joined the library so that
+the CCD has an extracted footless cell of its fan-in to be compared with.
 
 ## ifdyn_sfld_or8_1
 
@@ -131,51 +137,79 @@ Extracted (reports/bench.md): CLK to Y 0.738 ns at tt and 1.48 ns at ss 125 C; p
 ss; DC input noise 0.598 V or more at tt and 0.538 V at ss; keeper hold margin 0.589 V at fs.
 
 
-## ifdyn_ccd_or16_1 (circuit and schematic sizing only)
+## ifdyn_ccd_or16_1
 
 Current-comparison domino (the domino paper section 8, its reference [12]). The active-low inputs
 A0_N..A15_N gate sixteen PMOS legs from the node X to node A. EVAL (PMOS, gated by the cell's own
-inverted clock CLKB) feeds X, DIS predischarges A while CLK is low, and the diode-connected DIODE holds
-A at about a threshold once a leg conducts. The second stage is a footless domino of one leg: MIRROR
-(gated by A) discharges N, which PRE precharges. The keeper is KEEPY (gated by Y) in series with KEEPA
-(gated by A), so it weakens as soon as A rises. The reference shares its clock inverter among gates;
-this cell has its own (CKP, CKN), and its mirror ratio comes from the sizes of DIODE and MIRROR rather
-than from a shared reference circuit. No layout is drawn yet, so the cell is not in the library's
-sign-off.
+inverted clock CLKB) feeds X, DIS predischarges A while CLK is low, and two diode-connected NMOS
+fingers (DIODE0, DIODE1) hold A at about a threshold once a leg conducts. The second stage is a footless
+domino of one leg: MIRROR (gated by A) discharges N, which PRE precharges. The keeper is KEEPY (gated by
+Y) in series with KEEPA (gated by A), so it weakens as soon as A rises. The reference shares its clock
+inverter and a reference circuit among gates; this cell has its own clock inverter (CKP, CKN), and its
+mirror ratio comes from the sizes of the diode fingers and MIRROR.
 
 ### Cutting the first stage's current
 
-In the reference, once an input has fallen, current flows from VDD through EVAL, the leg and DIODE for
-the rest of evaluation. CUT, a PMOS gated by Y in series with EVAL, stops it once Y has risen. Y then
-stays high, because N has no pull-up left (KEEPY is off) and MIRROR holds it low while A decays. The
-cut costs some speed and an extra 1 um PMOS.
+In the reference, once an input has fallen, current flows from VDD through EVAL, the leg and the diode
+for the rest of evaluation. Two cuts were built and swept (`cut` in ifdyn/circuits/ccd.py):
 
-| sizes (legs 0.3 um, DIODE 1.0 um, two 0.5 um MIRROR fingers, keeper 0.3/0.13 um each) | without CUT | with CUT |
-|---|---|---|
-| CLK to Y, tt / ss 125 C / ss -40 C | 0.342 / 0.556 / 0.603 ns | 0.464 / 0.753 / 0.795 ns |
-| DC input noise, tt / ss | 0.445 / 0.401 V | 0.459 / 0.411 V |
-| energy of an evaluate cycle (VDD and the CLK pin), tt, 200 MHz | 171.3 fJ | 76.7 fJ |
-| energy of the cycle after it, inputs at rest | 7.9 fJ | 12.3 fJ |
+- Y-gated: CUT, a PMOS gated by Y in series with EVAL, stops the current once Y has risen.
+- N-gated (the cell's): CUTN0 and CUTN1, NMOS gated by N, each under one diode finger, stop it once N
+  has fallen. A then rises to VDD through the conducting leg and holds MIRROR fully on. N only falls in
+  evaluation, so the cut only turns off; and as N falls the diode lets go of A, so the mirror pulls N
+  harder.
 
-Both columns are rows of reports/ccd_sizing.md (`python -m ifdyn.studies.ccd_sizing`, schematic, 1 fF
-on N and 3 fF on X). The cycle after an evaluation costs more with CUT because X, drained through the
-leg once CUT is off, is recharged when EVAL turns on again. Over the two cycles the cut still halves the
-energy (89.0 fJ against 179.2 fJ).
+| schematic, reports/ccd_sizing.md | no cut | Y-gated cut | N-gated cut, PRE 0.5 um | the cell: N-gated, PRE 0.7 um |
+|---|---|---|---|---|
+| CLK to Y, tt / ss 125 C / ss -40 C (ns) | 0.342 / 0.556 / 0.603 | 0.464 / 0.753 / 0.795 | 0.433 / 0.684 / 0.701 | 0.438 / 0.693 / 0.709 |
+| precharge at ss (ns) | 0.137 | 0.130 | 0.227 | 0.184 |
+| DC input noise, tt / ss (V) | 0.445 / 0.401 | 0.459 / 0.411 | 0.466 / 0.413 | 0.466 / 0.413 |
+| energy of an evaluate cycle, VDD and CLK pin (fJ) | 171.3 | 76.7 | 77.0 | 79.4 |
+| energy of an idle cycle (fJ) | 7.9 | 12.3 | 6.8 | 7.3 |
+
+The two cuts cost the same energy a cycle; the N-gated one is faster, halves the idle cycle's energy
+(with the Y-gated cut, X drains through the leg once CUT is off and is recharged in the next cycle) and
+needs no Y in the first stage, which is what lets the layout keep the first stage beside the legs. The
+N-gated cut moves A to VDD, so the next precharge must first discharge A through DIS before MIRROR lets
+go of N: its precharge is the slower.
 
 ### Sizing
 
-Of the 32 points swept (CUT or not, legs 0.3 or 0.5 um, DIODE 0.6 or 1.0 um, one or two mirror
-fingers, keeper length 0.13 or 0.5 um), one point with CUT meets every cell limit on the schematic, and
-it is the sizes above. A wider DIODE lowers A for a given leakage and raises the DC noise level (0.41 to
-0.46 V at tt); the DC noise at ss is the limit that binds. Unlike the diode-footed cells the CCD
-evaluates at ss -40 C, because its slow path is one PMOS leg and one NMOS diode in separate stages.
+The grid (EVAL 0.5 or 0.7 um, DIS 0.3 or 0.5 um, each diode finger 0.4 or 0.5 um, each cut finger 0.5
+or 0.7 um, one or two mirror fingers; legs 0.3 um, keeper 0.3/0.13 um each, PRE 0.5 um) has eight points
+that meet every limit on the schematic, all with 0.5 um diode fingers and one mirror finger. The least
+energy among them (EVAL 0.5 um, DIS 0.3 um, cuts 0.5 um: 77.0 fJ) was drawn first. Extracted, it
+missed the precharge limit: 0.2565 ns at ss against 0.25 ns, where the schematic gave 0.227 ns. Of the
+changes to the precharge path swept next (PRE 0.6 or 0.7 um, DIS 0.5 um, the clock inverter's PMOS 0.7
+um, DIS and that PMOS together), PRE 0.7 um gained most (0.184 ns on the schematic) for 2.4 fJ; the
+extracted cell gives 0.208 ns. The DC noise at ss (0.413 V against 0.40 V) is the limit that binds the
+diode: every point with 0.4 um fingers fails it (0.365 to 0.399 V). Unlike the diode-footed cells the CCD evaluates at ss -40 C, because its
+slow path is one PMOS leg and one NMOS diode in separate stages.
 
 The CLK pin's part of the energy is checked against a hand figure in tests/test_ccd.py: the oxide
-capacitance over W L plus both overlaps of PRE, CKP and CKN, times VDD^2, is 5.81 fJ, and the bench
-gives 3.94 fJ. The test allows a factor of 1.5. The hand figure is the larger because a gate's
-capacitance is below its oxide capacitance for part of the swing.
+capacitance over W L plus both overlaps of PRE, CKP and CKN, times VDD^2, is 6.72 fJ, and the schematic
+bench gives 4.55 fJ; the test allows a factor of 1.5, and this is 1.48. The hand figure is the larger
+because a gate's capacitance is below its oxide capacitance for part of the swing, so it bounds the
+figure from above and a wider clock PMOS would take the test past its factor.
 
-The same sweep runs the kit's tree (four sg13g2_nor4_1 into sg13g2_nand4_1, same load and rate: 0.102 ns,
-62.2 fJ a cycle) and the footless OR16 at the library's SFLD sizes (69.5 fJ, 1.12 times the tree). The
-CCD with CUT draws 1.23 times the tree's energy. These are schematic figures. The comparison on the
-extracted cell, with leakage, waits for its layout.
+### Layout
+
+ifdyn/layout/ccd.py draws three blocks side by side (its docstring has the floor plan): the clock
+inverter with EVAL and DIS, whose gates share poly lines across both bands; the sixteen PMOS legs in
+the NWell band, with the X bus under the VDD rail, the A bus below the band, and each input pin running
+down from its gate's pad; and the second stage. A is carried from the legs to the second stage on
+Metal1 levels between the bands, N and Y on others, and CLK reaches PRE over one poly line above the
+PMOS band, which every device under it (at most 0.7 um wide) clears by Gat.b. The cell is 13.92 um wide,
+30 devices. `make pinaccess` finds an access point for every pin at every placement phase.
+
+### Against the footless OR16 and the kit's tree
+
+Extracted, at tt (reports/bench.md, `make energy`): the CCD draws 84.5 fJ a cycle, 1.55 times the kit's
+tree of four sg13g2_nor4_1 into sg13g2_nand4_1 (54.4 fJ) and 1.38 times the footless OR16 (61.4 fJ),
+at 5.3 times the tree's delay, and leaks 0.39 times the tree's power in evaluation hold. The schematic
+sweep put the CCD at 1.28 times the tree; the extracted cell carries its wiring, and the tree's own
+extracted energy is lower than its schematic figure (54.4 against 62.2 fJ). The domino paper's ranking
+of the CCD as the lowest-power wide OR does not hold here: at 1.2 V in SG13G2 the diode must hold A
+low while all sixteen legs are partly on at the 0.40 V noise level at ss, which takes 1 um of diode
+(and A's swing to VDD charges its gates), and the cell needs its own clock inverter. Its place in the library is the static input: a latched signal
+may change while CLK is low, which no footless cell allows.

@@ -1,7 +1,7 @@
 """Current-comparison domino OR (the domino paper section 8, after Peiravi and Asyaei): a first stage in
 which the active-low inputs pull node A up through their PMOS legs while diode-connected NMOS fingers
-(DIODE0, ...) hold it, and a second stage, a footless domino of one leg, in which MIRROR (gated by A) discharges N.
-A is predischarged by DIS while CLK is low. The keeper is two PMOS in series, KEEPY gated by Y and KEEPA
+(DIODE0, ...) hold it, and a second stage, a footless domino of one leg, in which MIRROR (gated by A)
+discharges N. A is predischarged by DIS while CLK is low. The keeper is two PMOS in series, KEEPY gated by Y and KEEPA
 gated by A, so that it weakens as soon as A rises.
 
 The reference shares a clock inverter and a reference circuit among many gates; this cell stands alone.

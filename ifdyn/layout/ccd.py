@@ -128,7 +128,9 @@ class CcdLayout(DominoLayout):
         y = {}
         # NMOS band: a non-VSS contact's Metal1 clears the rail, and each NMOS gate the tap's pSD (pSD.j).
         y["nb"] = _snap(max(t.rail_w // 2 + r.M1_e + r.M1_c1 - r.Cnt_c, t.psd_tap_y1 + self.kit.nm("pSD.j")), r.grid)
-        y["pb"] = 2320
+        # PMOS band: where the footless cells' starts (DominoLayout.plan_y), so every cell's PMOS row sits at
+        # one height; the levels below it must then clear the NMOS band (checked below).
+        y["pb"] = super().plan_y()["pb"]
         y["L1"] = y["pb"] + r.Cnt_c - r.M1_c1 - r.M1_b - r.M1_a       # under the PMOS contacts' Metal1
         y["L2"] = y["L1"] - step
         y["C1"] = y["L2"] - step
@@ -157,7 +159,6 @@ class CcdLayout(DominoLayout):
         via_m1 = r.V1_a + 2 * r.V1_c
         area = self.kit.rule("M1.d") * 1e6
         hp = max(via_m1 // 2, r.M1_a // 2, _snap(int(area / (y["clk_pin1"] - y["clk_pin0"])) // 2 + 1, r.grid))
-        self.clk_half = hp
 
         # X: the clock and evaluation block. A PMOS contact column at the cell's edge keeps pSD.c inside
         # the template's pSD.

@@ -12,7 +12,7 @@ Liberty and block stand in signoff/pending.
 ## Set-up
 
     make        # builds every view under build/ and runs signoff's drawn checks on it
-    make test   # pytest, then both sign-off runs, pin access and the energy study, then prints signoff/pending
+    make test   # pytest, pin access, both sign-off runs and the energy study, then prints signoff/pending
 
 Run `make` first on a fresh clone. `signoff run` reads the views under build/ and does not build them.
 `make test` makes a Python environment in build/venv on its first run and reuses it until

@@ -65,3 +65,10 @@ def test_failed_run_fails(tmp_path, monkeypatch):
     with pytest.raises(energy.EnergyError, match="exit 1"):
         energy.run("x", ["ifdyn_ccd_or16_1", "sg13g2_inv_1"], energy.domino_deck(by_name("ifdyn_ccd_or16_1")),
                    tmp_path / "run", tmp_path / "ex")
+
+
+def test_hand_check_limits():
+    hand = energy.HAND
+    assert energy.hand_agrees(hand) and energy.hand_agrees(1.5 * hand - 0.01) and energy.hand_agrees(hand / 1.5 + 0.01)
+    assert not energy.hand_agrees(1.5 * hand + 0.01) and not energy.hand_agrees(hand / 1.5 - 0.01)
+    assert not energy.hand_agrees(2 * hand) and not energy.hand_agrees(hand / 2)

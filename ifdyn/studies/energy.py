@@ -148,6 +148,11 @@ def run(label, names, deck, folder, extracted):
     return figures_once(label, figures)
 
 
+def hand_agrees(added_fj):
+    """The energy that 10 fF more on Y adds, within a factor of 1.5 of C VDD^2."""
+    return HAND / 1.5 <= added_fj <= 1.5 * HAND
+
+
 def figures_once(label, figures):
     out = {}
     for key in KEYS:
@@ -209,7 +214,7 @@ def main(argv=None):
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text(text)
     print(text)
-    if not HAND / 1.5 <= added <= 1.5 * HAND:
+    if not hand_agrees(added):
         print(f"energy: 10 fF on Y added {added:.2f} fJ, outside a factor of 1.5 of {HAND:.2f} fJ", file=sys.stderr)
         return 1
     return 0

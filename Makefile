@@ -9,8 +9,8 @@ VENV_PY := $(VENV)/bin/python
 REQUIREMENTS := tests/requirements.txt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds spice cdl verilog lef benches views drawn signoff study energy pinaccess test pytest update clean
-all: views drawn
+.PHONY: all gds spice cdl verilog lib lef benches views drawn signoff study energy pinaccess test pytest update clean
+all: views lib drawn
 
 gds:
 	$(PY) -m ifdyn.build gds $(CELLS)
@@ -20,6 +20,12 @@ cdl:
 	$(PY) -m ifdyn.build cdl $(CELLS)
 verilog:
 	$(PY) -m ifdyn.build verilog $(CELLS)
+
+# Liberty at tt and ss from the netlists that signoff extracts; cells in parallel, one ngspice each.
+lib: gds spice
+	signoff extract $(CONFIG) $(CELLS)
+	$(PY) -m ifdyn.char --corner tt --jobs $$(nproc) --out build/lib/ifdyn_tt.lib $(CELLS)
+	$(PY) -m ifdyn.char --corner ss --jobs $$(nproc) --out build/lib/ifdyn_ss.lib $(CELLS)
 lef: gds
 	$(PY) -m ifdyn.build lef $(CELLS)
 benches:
@@ -31,7 +37,7 @@ drawn: views
 	signoff run $(CONFIG) --only drawn
 
 # The whole sign-off; its last line is the verdict.
-signoff: views
+signoff: views lib
 	signoff run $(CONFIG)
 
 # OpenROAD's pin access at every placement phase on the platform's tracks, one cell a job.
@@ -64,14 +70,16 @@ pytest: $(VENV)/installed
 	$(VENV_PY) -m pytest -q tests
 
 # Both verdicts decide; signoff/pending is printed either way.
-test: pytest views
+test: pytest views lib
 	@status=0; $(MAKE) --no-print-directory -j$$(nproc) pinaccess || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	signoff run $(STUDY) || status=$$?; \
 	$(MAKE) --no-print-directory energy || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-update: views
+update: views lib
+	mkdir -p lib && cp build/lib/*.lib lib/
+	$(PY) -m ifdyn.build verilog $(CELLS)
 	cp build/lef/*.lef lef/
 	cp build/cells/*.spice build/cells/*.cdl build/cells/*.v cells/
 	cp build/benches/*.sp benches/

@@ -76,7 +76,9 @@ First review of the plan
      - characterisation has no run budget
      - medium
      - run budget by count, one pin a leg class, 5x5 tables
-     - not built yet: ifdyn/char
+     - ifdyn/char: a budget a cell and corner by count, one pin a leg class, 5x5 tables, one ngspice
+       process a table; tests/test_char.py counts a whole characterisation and fails it one run short.
+       The 2x2 setup and hold searches are not built yet
    * - F12
      - the CI budget was set on 8 cores
      - medium
@@ -154,7 +156,8 @@ Measurements of the first landing
      - CI did not characterise and was planned at 100 min on 2 cores
      - medium
      - characterisation in CI through [[rebuilt]], 15 min serial and 80 core-min parallel
-     - doc/budget.md measures each step; the characteriser is not built yet
+     - ``make test`` runs ``make lib`` on the extracted netlists and [[rebuilt]] compares lib/;
+       doc/budget.md measures the step. Setup, hold and energy are not characterised yet
    * - M2
      - the DFD OR8 took 0.82 ns at tt and did not evaluate at ss or sf 1.08 V -40 C
      - high
@@ -196,12 +199,12 @@ Review of the amended plan
      - setup and hold to the falling clock are checked by nothing
      - high
      - an own constraint bench; BLK.2
-     - not built yet: Liberty, the constraint bench (plan:liberty:constraint-bench)
+     - not built yet: setup and hold in the Liberty, the constraint bench (plan:liberty:constraint-bench)
    * - V3
      - the CI budget does not close once ten cells are characterised
      - medium
      - measure each step before adding it
-     - doc/budget.md; characterisation not in CI yet
+     - doc/budget.md, with the characterisation step measured on 2 cores
    * - V4
      - cell-limit benches written for NMOS-gated inputs void a correct CCD
      - high

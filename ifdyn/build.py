@@ -30,8 +30,13 @@ def _write(path, data):
         raise
 
 
-def build(cells, views, out, kit_name="ihp-sg13g2"):
+def build(cells, views, out, kit_name="ihp-sg13g2", liberty="lib/ifdyn_tt.lib"):
     kit = Kit(kit_name)
+    liberty_text = None
+    if "verilog" in views:
+        if not Path(liberty).is_file():
+            raise FileNotFoundError(f"{liberty} missing: the Verilog view takes its delays from it (make lib)")
+        liberty_text = Path(liberty).read_text()
     out = Path(out)
     files = {}
     template = None
@@ -47,7 +52,7 @@ def build(cells, views, out, kit_name="ihp-sg13g2"):
             if "cdl" in views:
                 files[out / "cells" / f"{name}.cdl"] = netlist.cdl(c)
             if "verilog" in views:
-                files[out / "cells" / f"{name}.v"] = netlist.verilog(c)
+                files[out / "cells" / f"{name}.v"] = netlist.verilog(c, liberty_text)
             if "gds" in views:
                 from .layout.domino import build as build_layout
                 b = build_layout(kit, template, c)
@@ -74,17 +79,19 @@ def main(argv=None):
     ap.add_argument("cells", nargs="+")
     ap.add_argument("--out", default="build")
     ap.add_argument("--kit", default="ihp-sg13g2")
+    ap.add_argument("--liberty", default="lib/ifdyn_tt.lib")
     a = ap.parse_args(argv)
     views = a.views.split(",")
     bad = [v for v in views if v not in VIEWS]
     if bad:
         ap.error(f"unknown view {bad}; views are {', '.join(VIEWS)}")
-    errors = (KitError, ValueError, FileNotFoundError)
+    from .char.liberty import LibertyError
+    errors = (KitError, ValueError, FileNotFoundError, LibertyError)
     if "lef" in views:
         from .layout.lef import LefError
         errors += (LefError,)
     try:
-        build(a.cells, views, a.out, a.kit)
+        build(a.cells, views, a.out, a.kit, a.liberty)
     except errors as e:
         print(f"ifdyn.build: {e}", file=sys.stderr)
         return 2

@@ -86,3 +86,9 @@ def test_family_without_layout_is_refused(kit):
     c = replace(by_name("ifdyn_sfld_or4_1"), family="nofamily")
     with pytest.raises(ValueError, match="no layout generator"):
         build_layout(kit, measure_gds(kit), c)
+
+
+def test_verilog_without_liberty_fails_plainly(tmp_path):
+    done = run_build("verilog", CELL, "--out", str(tmp_path), "--liberty", str(tmp_path / "none.lib"))
+    assert done.returncode == 2 and done.stderr.strip().count("\n") == 0 and "none.lib missing" in done.stderr
+    assert not list(tmp_path.rglob("*.v"))

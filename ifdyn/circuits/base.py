@@ -56,6 +56,9 @@ class Circuit:
     def verilog_expr(self):
         return "CLK & (" + " | ".join(f"~{p}" if self.active_low(p) else p for p in self.inputs) + ")"
 
+    def liberty_function(self):
+        return "CLK & (" + " | ".join(f"!{p}" if self.active_low(p) else p for p in self.inputs) + ")"
+
 
 def cell_name(family, fanin, drive=1):
     return f"ifdyn_{family}_or{fanin}_{drive}"

@@ -1,0 +1,58 @@
+"""Liberty of the library cells at a corner: python -m ifdyn.char --corner tt|ss [--out FILE] [--jobs N] CELL ...
+
+Reads build/extracted/CELL.spice (`signoff extract signoff/ifdyn.toml`) and the cell's LEF for its area;
+cells run in parallel, one ngspice process each at a time."""
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import core, liberty
+from ..circuits import by_name
+
+
+def area(lef):
+    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(lef).read_text(), re.M)
+    if not m:
+        raise core.CharError(f"{lef}: no SIZE")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="characterise library cells into Liberty")
+    ap.add_argument("--corner", required=True, choices=sorted(core.CORNERS))
+    ap.add_argument("--out")
+    ap.add_argument("--extracted", default="build/extracted")
+    ap.add_argument("--lef", default="build/lef")
+    ap.add_argument("--work", default="build/char")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("cells", nargs="+")
+    a = ap.parse_args(argv)
+    _, vdd, temp = core.CORNERS[a.corner]
+
+    def one(name):
+        c = by_name(name)
+        fig = core.characterise(c, a.corner, Path(a.extracted) / f"{name}.spice", Path(a.work) / a.corner / name)
+        return c, area(Path(a.lef) / f"{name}.lef"), fig
+
+    try:
+        with ThreadPoolExecutor(a.jobs) as pool:
+            done = list(pool.map(one, a.cells))
+    except (core.CharError, OSError) as e:
+        print(f"char: {e}", file=sys.stderr)
+        return 1
+    lines = liberty.header(f"ifdyn_{a.corner}", a.corner, vdd, temp, core.SLEWS_NS, core.LOADS_PF)
+    for c, ar, fig in done:
+        lines += liberty.cell(c, ar, fig)
+        print(f"{c.name} {a.corner}: {fig['runs']} runs of a budget of {fig['budget']}")
+    lines.append("}")
+    out = Path(a.out or f"build/lib/ifdyn_{a.corner}.lib")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,296 @@
+"""Characterisation of a library cell at one corner, on the netlist that `signoff extract` writes.
+
+Each table is one ngspice process that loops over its points in a fixed order (`alterparam`, `reset`,
+`run`), in its own folder with one thread. Every point prints one line; a point that prints nothing, a run
+that fails or a count past the cell's budget stops the cell with CharError.
+
+Thresholds are the library's: delays from 50 % to 50 %, transitions from 20 % to 80 %, and an input slew is
+the 20-80 % time of a straight ramp.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SLEWS_NS = [0.0186, 0.0966, 0.3294, 0.6408, 1.263]
+LOADS_PF = [0.001, 0.005, 0.015, 0.04, 0.1]
+CORNERS = {"tt": ("mos_tt", 1.2, 25), "ss": ("mos_ss", 1.08, 125)}
+T_EDGE = 1e-9          # CLK table: the rising edge, after the precharge
+T_DATA = 5e-9          # data tables: the input edge, 4.85 ns into evaluation
+T_SETTLE = 8e-9        # after the slowest ramp, for Y to settle
+T_EVAL = 6e-9          # CLK table: evaluation before CLK falls
+RAMP = 1 / 0.6         # full ramp over its 20-80 % time
+
+
+class CharError(Exception):
+    """A run failed, a point gave no value, or the cell's run budget is exceeded."""
+
+
+class Budget:
+    """Counts ngspice runs (one a table point or a state) against a limit."""
+    def __init__(self, limit):
+        self.limit, self.used = limit, 0
+
+    def take(self, n, what):
+        if self.used + n > self.limit:
+            raise CharError(f"{what}: {self.used + n} runs past the budget of {self.limit}")
+        self.used += n
+
+
+def budget_for(c):
+    """Runs a cell may use at a corner: its A-to-Y tables (one a class), the CLK table, three leakage
+    states and one capacitance run a pin."""
+    points = len(SLEWS_NS) * len(LOADS_PF)
+    return points * (len(classes(c)) + 1) + 3 + len(c.inputs) + 1
+
+
+def classes(c):
+    """Input pins in classes of identical legs (kind, W, L); the first pin of each class is simulated."""
+    out = {}
+    for leg in c.role("leg"):
+        out.setdefault((leg.kind, leg.w, leg.l), []).append(leg.g)
+    return list(out.values())
+
+
+def head(corner, netlist):
+    lib, vdd, temp = CORNERS[corner]
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharError(f"no extracted netlist {netlist}: run `signoff extract signoff/ifdyn.toml`")
+    return [f".lib {models}/cornerMOSlv.lib {lib}", f".temp {temp}", f".param vdd={vdd}",
+            f".include {netlist.resolve()}"]
+
+
+def _dut(c):
+    nets = {p: p.lower() for p in c.ports}
+    nets.update(VDD="vdd", VSS="0")
+    return ["Vdd vdd 0 {vdd}", f"Xdut {' '.join(nets[p] for p in c.ports)} {c.name}"]
+
+
+def _rest(c, pin):
+    return "{vdd}" if c.active_low(pin) else "0"
+
+
+def _asserted(c, pin):
+    return "0" if c.active_low(pin) else "{vdd}"
+
+
+def _loop(measures, echo):
+    """A .control loop over every (slew, load) point in a fixed order."""
+    slews = " ".join(f"{s:g}" for s in SLEWS_NS)
+    loads = " ".join(f"{c:g}" for c in LOADS_PF)
+    return [".control", f"compose slews values {slews}", f"compose loads values {loads}", "let i = 0",
+            f"while i < {len(SLEWS_NS)}", "let j = 0", f"while j < {len(LOADS_PF)}",
+            "let slew_s = slews[i] * 1e-9", "let load_f = loads[j] * 1e-12", "alterparam sl = $&slew_s",
+            "alterparam cl = $&load_f",
+            "reset", "run", *measures, echo, "let j = j + 1", "end", "let i = i + 1", "end", ".endc", ".end"]
+
+
+def _at(corner, share):
+    return f"{CORNERS[corner][1] * share:.4g}"
+
+
+def data_deck(c, pin, corner, netlist):
+    """Y rising as pin asserts in evaluation, every other input at rest: the cell precharges, CLK rises, and
+    the pin asserts T_DATA later, once the feet have settled."""
+    v50, v20, v80 = (_at(corner, s) for s in (0.5, 0.2, 0.8))
+    stop = T_DATA + max(SLEWS_NS) * 1e-9 * RAMP + T_SETTLE
+    lines = [f"* {c.name} {pin} to Y at {corner}", *head(corner, netlist), ".param sl=0.1n cl=1f", *_dut(c),
+             "Cl y 0 {cl}", "Vclk clk 0 pwl(0 0 0.1n 0 0.15n {vdd})",
+             f"V{pin.lower()} {pin.lower()} 0 pwl(0 {_rest(c, pin)} {T_DATA:g} {_rest(c, pin)} "
+             f"{{{T_DATA:g}+sl*{RAMP:.6f}}} {_asserted(c, pin)})"]
+    lines += [f"V{p.lower()} {p.lower()} 0 {_rest(c, p)}" for p in c.inputs if p != pin]
+    edge = "fall" if c.active_low(pin) else "rise"
+    lines += [f".tran 5p {stop:g}"]
+    lines += _loop([f"meas tran d trig v({pin.lower()}) val={v50} {edge}=1 targ v(y) val={v50} rise=1",
+                    f"meas tran t trig v(y) val={v20} rise=1 targ v(y) val={v80} rise=1"],
+                   'echo "point $&i $&j $&d $&t"')
+    return lines
+
+
+def clk_deck(c, pin, corner, netlist):
+    """Y rising with CLK and falling with it. A footless cell's pin asserts on CLK's ramp and returns to rest
+    with it; where a clocked device isolates the legs in precharge (the CCD's EVAL), the pin is asserted
+    throughout, as a static input latched in precharge is."""
+    v50, v20, v80 = (_at(corner, s) for s in (0.5, 0.2, 0.8))
+    fall = T_EDGE + max(SLEWS_NS) * 1e-9 * RAMP + T_EVAL
+    stop = fall + max(SLEWS_NS) * 1e-9 * RAMP + T_SETTLE
+    ramp = f"sl*{RAMP:.6f}"
+    clk = f"pwl(0 0 {T_EDGE:g} 0 {{{T_EDGE:g}+{ramp}}} {{vdd}} {fall:g} {{vdd}} {{{fall:g}+{ramp}}} 0)"
+    rest, on = _rest(c, pin), _asserted(c, pin)
+    if static_inputs(c):
+        data = on
+    else:
+        data = f"pwl(0 {rest} {T_EDGE:g} {rest} {{{T_EDGE:g}+{ramp}}} {on} {fall:g} {on} {{{fall:g}+{ramp}}} {rest})"
+    lines = [f"* {c.name} CLK to Y at {corner}", *head(corner, netlist), ".param sl=0.1n cl=1f", *_dut(c),
+             "Cl y 0 {cl}", f"Vclk clk 0 {clk}", f"V{pin.lower()} {pin.lower()} 0 {data}"]
+    lines += [f"V{p.lower()} {p.lower()} 0 {_rest(c, p)}" for p in c.inputs if p != pin]
+    lines += [f".tran 5p {stop:g}"]
+    lines += _loop([f"meas tran dr trig v(clk) val={v50} rise=1 targ v(y) val={v50} rise=1",
+                    f"meas tran tr trig v(y) val={v20} rise=1 targ v(y) val={v80} rise=1",
+                    f"meas tran df trig v(clk) val={v50} fall=1 targ v(y) val={v50} fall=1",
+                    f"meas tran tf trig v(y) val={v80} fall=1 targ v(y) val={v20} fall=1"],
+                   'echo "point $&i $&j $&dr $&tr $&df $&tf"')
+    return lines
+
+
+def static_inputs(c):
+    """Inputs may sit asserted while CLK is low: a clocked device (role evaluation) isolates the legs."""
+    return bool(c.role("evaluation"))
+
+
+def states(c):
+    """The three leakage states: (Liberty when, CLK level, the asserted pin or None)."""
+    first = c.inputs[0]
+
+    def term(p, asserted):
+        high = asserted != c.active_low(p)
+        return p if high else f"!{p}"
+    rest = " & ".join(term(p, False) for p in c.inputs)
+    fired = " & ".join(term(p, p == first) for p in c.inputs)
+    return [(f"!CLK & {rest}", 0, None), (f"CLK & {rest}", 1, None), (f"CLK & {fired}", 1, first)]
+
+
+def static_deck(c, corner, netlist):
+    """Leakage in each state: DC, with N started high (the keeper holds it there in evaluation)."""
+    vdd = CORNERS[corner][1]
+    lines = [f"* {c.name} leakage at {corner}", *head(corner, netlist), *_dut(c), ".nodeset v(xdut.n)={vdd}"]
+    lines += [f"V{p.lower()} {p.lower()} 0 dc {_rest(c, p)}" for p in ["CLK", *c.inputs]]
+    ctl = [".control"]
+    for k, (when, clk, pin) in enumerate(states(c)):
+        ctl.append(f"alter vclk dc = {vdd if clk else 0}")
+        for p in c.inputs:
+            level = _asserted(c, p) if p == pin else _rest(c, p)
+            ctl.append(f"alter v{p.lower()} dc = {vdd if level == '{vdd}' else 0}")
+        ctl += ["op", "let leak = -i(vdd) * v(vdd) * 1e12", f'echo "leak {k} $&leak"']
+    ctl.append(".endc")
+    return lines + ctl + [".end"]
+
+
+def cap_deck(c, pin, corner, netlist):
+    """Charge drawn from the pin's source over a swing from 0 to VDD in 0.1 ns; the others at rest, CLK low
+    (CLK itself: the inputs at rest)."""
+    lines = [f"* {c.name} {pin} capacitance at {corner}", *head(corner, netlist), *_dut(c), "Cl y 0 1f"]
+    for p in ["CLK", *c.inputs]:
+        if p == pin:
+            lines.append(f"V{p.lower()} {p.lower()} 0 pwl(0 0 1n 0 1.1n {{vdd}})")
+        else:
+            lines.append(f"V{p.lower()} {p.lower()} 0 {_rest(c, p) if p != 'CLK' else '0'}")
+    lines += [".tran 1p 3n", ".control", "run", f"meas tran q integ i(v{pin.lower()}) from=0.9n to=2.9n",
+              f"let cap = -q / {CORNERS[corner][1]} * 1e12", 'echo "cap $&cap"', ".endc", ".end"]
+    return lines
+
+
+POINT = re.compile(r"^point (\d+) (\d+) ((?:\S+ ?)+)$")
+
+
+def ngspice(lines, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
+        f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi")))
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    try:
+        p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise CharError(f"{folder}: ngspice did not finish: {e}") from e
+    (folder / "run.log").write_text(p.stdout + p.stderr)
+    if p.returncode:
+        raise CharError(f"{folder}: ngspice exit {p.returncode}")
+    return p.stdout
+
+
+def read_points(text, width, where):
+    """{(i, j): [values]} of every point, each exactly once with width numbers."""
+    out = {}
+    for line in text.splitlines():
+        m = POINT.match(line.strip())
+        if not m:
+            continue
+        key = (int(m.group(1)), int(m.group(2)))
+        try:
+            values = [float(v) for v in m.group(3).split()]
+        except ValueError as e:
+            raise CharError(f"{where}: point {key} unparsed: {line.strip()}") from e
+        if key in out or len(values) != width:
+            raise CharError(f"{where}: point {key} repeated or with {len(values)} values")
+        out[key] = values
+    want = {(i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))}
+    if set(out) != want:
+        raise CharError(f"{where}: points without a value: {sorted(want - set(out))}")
+    return out
+
+
+def grid(points, k, scale=1e9):
+    return [[points[(i, j)][k] * scale for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
+
+
+def worst(tables):
+    """Elementwise largest of several tables of one shape."""
+    if not tables:
+        raise CharError("no table to take the worst of")
+    return [[max(t[i][j] for t in tables) for j in range(len(tables[0][0]))] for i in range(len(tables[0]))]
+
+
+def read_named(text, key, count, where):
+    out = {}
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) == 3 and f[0] == key:
+            try:
+                out[int(f[1])] = float(f[2])
+            except ValueError as e:
+                raise CharError(f"{where}: {key} unparsed: {line.strip()}") from e
+    if sorted(out) != list(range(count)):
+        raise CharError(f"{where}: {key} values {sorted(out)}, expected {count}")
+    return [out[k] for k in range(count)]
+
+
+def characterise(c, corner, netlist, work, budget=None):
+    """Every figure of the cell at the corner; figures as ifdyn.char.liberty.cell takes them."""
+    budget = budget or Budget(budget_for(c))
+    work = Path(work)
+    n = len(SLEWS_NS) * len(LOADS_PF)
+    data, rise = {}, []
+    for members in classes(c):
+        pin = members[0]
+        budget.take(n, f"{c.name} {pin} to Y")
+        where = work / f"data_{pin}"
+        pts = read_points(ngspice(data_deck(c, pin, corner, netlist), where), 2, where)
+        table = {"cell_rise": grid(pts, 0), "rise_transition": grid(pts, 1)}
+        for p in members:
+            data[p] = table
+        rise.append(pin)
+    # CLK to Y: the worst over the classes' pins.
+    clk_tables = []
+    for pin in rise:
+        budget.take(n, f"{c.name} CLK to Y with {pin}")
+        where = work / f"clk_{pin}"
+        pts = read_points(ngspice(clk_deck(c, pin, corner, netlist), where), 4, where)
+        clk_tables.append({k: grid(pts, i) for i, k in
+                           enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition"))})
+    clk = {k: worst([t[k] for t in clk_tables]) for k in clk_tables[0]}
+    budget.take(3, f"{c.name} leakage")
+    where = work / "static"
+    leak = read_named(ngspice(static_deck(c, corner, netlist), where), "leak", 3, where)
+    caps = {}
+    for pin in ["CLK", *c.inputs]:
+        budget.take(1, f"{c.name} {pin} capacitance")
+        where = work / f"cap_{pin}"
+        caps[pin] = read_named_single(ngspice(cap_deck(c, pin, corner, netlist), where), "cap", where)
+    return {"data": data, "clk": clk, "caps": caps, "max_load": LOADS_PF[-1],
+            "leakage": [(when, v) for (when, _, _), v in zip(states(c), leak)], "runs": budget.used,
+            "budget": budget.limit}
+
+
+def read_named_single(text, key, where):
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) == 2 and f[0] == key:
+            try:
+                return float(f[1])
+            except ValueError as e:
+                raise CharError(f"{where}: {key} unparsed: {line.strip()}") from e
+    raise CharError(f"{where}: no {key} value")

@@ -6,12 +6,13 @@ ifdyn_dfd_or8_1, ifdyn_dpd_or16_1 and ifdyn_ccd_or16_1 (GDS, LEF, SPICE, CDL, Ve
 testbenches that signoff runs on their extracted netlists (benches/, results in reports/bench.md,
 operating ranges in doc/cells.md), OpenROAD's pin access on every cell at every placement phase
 (`make pinaccess`), and the energy and hold leakage of the CCD and footless OR16 against the kit's
-OR16 tree on extracted netlists (`make energy`, reports/ccd_energy.md). The plan's other cells, decks,
-Liberty and block stand in signoff/pending.
+OR16 tree on extracted netlists (`make energy`, reports/ccd_energy.md), and Liberty at tt and ss from the
+project's characteriser (`make lib`, lib/, doc/liberty.md). The plan's other cells, decks, Liberty
+constraints and energy, and block stand in signoff/pending.
 
 ## Set-up
 
-    make        # builds every view under build/ and runs signoff's drawn checks on it
+    make        # builds every view under build/, characterises the cells, and runs signoff's drawn checks
     make test   # pytest, pin access, both sign-off runs and the energy study, then prints signoff/pending
 
 Run `make` first on a fresh clone. `signoff run` reads the views under build/ and does not build them.

@@ -16,9 +16,12 @@ measurement with three cells, unless marked.
 | make pinaccess: OpenROAD pin access, 168 placements a cell, one process a cell in parallel | 5 | 115 s (three cells) | 370 s |
 | signoff run signoff/ifdyn_study.toml (drawn checks and the fs hold, 5 ngspice processes) | 1 | 14 s (three cells) | 16 s |
 | make energy: signoff extract of 5 cells, then 4 ngspice runs in one process (reports/ccd_energy.md) | 1 | 26 s | 21 s |
-| make test in all | | 9 min (the whole clean-clone CI run below) | 22 min, the sum of the steps |
+| make lib: signoff extract of 5 cells, then ifdyn/char at tt and ss, 334 ngspice runs a corner in 10 tables, 3 leakage sets and 69 capacitance runs, cells in parallel (doc/liberty.md) | 668 | 130 s a corner with 4 jobs | 354 s |
+| signoff's liberty, arcs and rebuilt on the Liberty (466 arcs items), within the signoff run above | | 103 s | not measured alone |
+| make test in all | | 9 min (the clean-clone CI run below, before make lib joined) | 28 min, the sum of the steps |
 
-The 2-core total is about 22 minutes against the 60-minute limit. The signoff run grew from 369 s to
+The 2-core total is about 28 minutes against the 60-minute limit, measured before signoff's arcs check
+had Liberty to re-simulate; that check took 103 s on 8 cores and is not yet in the 2-core figure. The signoff run grew from 369 s to
 771 s with the two 16-input cells, whose CLK benches time every input at three corners; the CLK benches
 are now the longest part of CI, and the pin access of the three 16-input cells the next. The
 characteriser, the decks, the stdcell sweep and the block are not in CI yet: each is measured here

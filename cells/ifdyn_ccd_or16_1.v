@@ -8,7 +8,7 @@ module ifdyn_ccd_or16_1 (Y, CLK, A0_N, A1_N, A2_N, A3_N, A4_N, A5_N, A6_N, A7_N,
   input CLK, A0_N, A1_N, A2_N, A3_N, A4_N, A5_N, A6_N, A7_N, A8_N, A9_N, A10_N, A11_N, A12_N, A13_N, A14_N, A15_N;
   assign Y = CLK & (~A0_N | ~A1_N | ~A2_N | ~A3_N | ~A4_N | ~A5_N | ~A6_N | ~A7_N | ~A8_N | ~A9_N | ~A10_N | ~A11_N | ~A12_N | ~A13_N | ~A14_N | ~A15_N);
   specify
-    (CLK => Y) = (0.625, 0.343);
+    (CLK => Y) = (0.625, 0.352);
     (A0_N => Y) = 0.606;
     (A1_N => Y) = 0.606;
     (A2_N => Y) = 0.606;

@@ -18,7 +18,7 @@ def fake_ngspice(lines, folder):
         return "\n".join(f"leak {k} 100.0" for k in range(3)) + "\n"
     if "capacitance" in title:
         return "cap 1.5\n"
-    width = 4 if "CLK to Y" in title else 2
+    width = 6 if "CLK to Y" in title else 2
     return "".join(f"point {i} {j} " + " ".join(["1e-10"] * width) + "\n"
                    for i in range(len(core.SLEWS_NS)) for j in range(len(core.LOADS_PF)))
 
@@ -108,7 +108,8 @@ def test_specify_reads_the_middle_point_and_refuses_a_missing_table():
     c = by_name(CELL)
     z = [[float(i * 5 + j) for j in range(5)] for i in range(5)]
     fig = {"caps": {p: 0.001 for p in ["CLK", *c.inputs]}, "leakage": [("!CLK", 1.0)], "max_load": 0.1,
-           "clk": {k: z for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")},
+           "clk": {k: z for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power",
+                                  "fall_power")},
            "data": {p: {"cell_rise": z, "rise_transition": z} for p in c.inputs}}
     text = "\n".join(liberty.header("x", "tt", 1.2, 25, core.SLEWS_NS, core.LOADS_PF) + liberty.cell(c, 1.0, fig) + ["}"])
     lines = liberty.specify(c, text)
@@ -118,3 +119,15 @@ def test_specify_reads_the_middle_point_and_refuses_a_missing_table():
         liberty.specify(c, broken)
     with pytest.raises(liberty.LibertyError):
         liberty.specify(by_name("ifdyn_dfd_or8_1"), text)
+
+
+def test_static_input_cell_adds_an_all_asserted_clk_table(monkeypatch, tmp_path):
+    monkeypatch.setattr(core, "ngspice", fake_ngspice)
+    monkeypatch.setattr(core, "head", lambda corner, netlist: [])
+    ccd = by_name("ifdyn_ccd_or16_1")
+    fig = core.characterise(ccd, "tt", tmp_path / "x.spice", tmp_path)
+    assert fig["runs"] == core.budget_for(ccd) == 3 * N + 3 + len(ccd.inputs) + 1
+    deck = core.clk_deck(ccd, None, "tt", tmp_path / "x.spice")
+    assert all(f"v{p.lower()} {p.lower()} 0 0" in "\n".join(deck).lower() for p in ccd.inputs)
+    with pytest.raises(core.CharError, match="not a legal state"):
+        core.clk_deck(by_name(CELL), None, "tt", tmp_path / "x.spice")

@@ -38,10 +38,10 @@ class Budget:
 
 
 def budget_for(c):
-    """Runs a cell may use at a corner: its A-to-Y tables (one a class), the CLK table, three leakage
-    states and one capacitance run a pin."""
+    """Runs a cell may use at a corner: its A-to-Y and CLK tables (one each a class, and one CLK table with
+    every input asserted where inputs may be static), three leakage states and one capacitance run a pin."""
     points = len(SLEWS_NS) * len(LOADS_PF)
-    return points * (len(classes(c)) + 1) + 3 + len(c.inputs) + 1
+    return points * (2 * len(classes(c)) + (1 if static_inputs(c) else 0)) + 3 + len(c.inputs) + 1
 
 
 def classes(c):
@@ -112,26 +112,43 @@ def data_deck(c, pin, corner, netlist):
 def clk_deck(c, pin, corner, netlist):
     """Y rising with CLK and falling with it. A footless cell's pin asserts on CLK's ramp and returns to rest
     with it; where a clocked device isolates the legs in precharge (the CCD's EVAL), the pin is asserted
-    throughout, as a static input latched in precharge is."""
+    throughout, as a static input latched in precharge is. pin None asserts every input (such cells only)."""
     v50, v20, v80 = (_at(corner, s) for s in (0.5, 0.2, 0.8))
     fall = T_EDGE + max(SLEWS_NS) * 1e-9 * RAMP + T_EVAL
     stop = fall + max(SLEWS_NS) * 1e-9 * RAMP + T_SETTLE
     ramp = f"sl*{RAMP:.6f}"
     clk = f"pwl(0 0 {T_EDGE:g} 0 {{{T_EDGE:g}+{ramp}}} {{vdd}} {fall:g} {{vdd}} {{{fall:g}+{ramp}}} 0)"
-    rest, on = _rest(c, pin), _asserted(c, pin)
+    ref = pin or c.inputs[0]
+    if any(c.active_low(p) != c.active_low(ref) for p in c.inputs):
+        raise CharError(f"{c.name}: inputs of both senses")
+    rest, on = _rest(c, ref), _asserted(c, ref)
     if static_inputs(c):
         data = on
     else:
         data = f"pwl(0 {rest} {T_EDGE:g} {rest} {{{T_EDGE:g}+{ramp}}} {on} {fall:g} {on} {{{fall:g}+{ramp}}} {rest})"
+    pins = c.inputs if pin is None else [pin]
+    if pin is None and not static_inputs(c):
+        raise CharError(f"{c.name}: every input asserted in precharge is not a legal state of a footless cell")
     lines = [f"* {c.name} CLK to Y at {corner}", *head(corner, netlist), ".param sl=0.1n cl=1f", *_dut(c),
-             "Cl y 0 {cl}", f"Vclk clk 0 {clk}", f"V{pin.lower()} {pin.lower()} 0 {data}"]
-    lines += [f"V{p.lower()} {p.lower()} 0 {_rest(c, p)}" for p in c.inputs if p != pin]
+             "Cl y 0 {cl}", f"Vclk clk 0 {clk}"]
+    lines += [f"V{p.lower()} {p.lower()} 0 {data if p in pins else _rest(c, p)}" for p in c.inputs]
     lines += [f".tran 5p {stop:g}"]
+    # Energy beyond leakage: the rise window less the evaluated state's leakage and the load's C VDD^2,
+    # the fall window less the precharged state's leakage; VDD's energy only.
+    vdd = CORNERS[corner][1]
+    lead = 0.5e-9
     lines += _loop([f"meas tran dr trig v(clk) val={v50} rise=1 targ v(y) val={v50} rise=1",
                     f"meas tran tr trig v(y) val={v20} rise=1 targ v(y) val={v80} rise=1",
                     f"meas tran df trig v(clk) val={v50} fall=1 targ v(y) val={v50} fall=1",
-                    f"meas tran tf trig v(y) val={v80} fall=1 targ v(y) val={v20} fall=1"],
-                   'echo "point $&i $&j $&dr $&tr $&df $&tf"')
+                    f"meas tran tf trig v(y) val={v80} fall=1 targ v(y) val={v20} fall=1",
+                    "let p_vdd = -v(vdd) * i(vdd)",
+                    f"meas tran er integ p_vdd from={T_EDGE:g} to={fall:g}",
+                    f"meas tran ef integ p_vdd from={fall:g} to={stop:g}",
+                    f"meas tran pe avg p_vdd from={fall - lead:g} to={fall:g}",
+                    f"meas tran pp avg p_vdd from={T_EDGE - lead:g} to={T_EDGE:g}",
+                    f"let eri = er - pe * {fall - T_EDGE:g} - load_f * {vdd * vdd:g}",
+                    f"let efi = ef - pp * {stop - fall:g}"],
+                   'echo "point $&i $&j $&dr $&tr $&df $&tf $&eri $&efi"')
     return lines
 
 
@@ -268,10 +285,22 @@ def characterise(c, corner, netlist, work, budget=None):
     for pin in rise:
         budget.take(n, f"{c.name} CLK to Y with {pin}")
         where = work / f"clk_{pin}"
-        pts = read_points(ngspice(clk_deck(c, pin, corner, netlist), where), 4, where)
+        pts = read_points(ngspice(clk_deck(c, pin, corner, netlist), where), 6, where)
         clk_tables.append({k: grid(pts, i) for i, k in
                            enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition"))})
-    clk = {k: worst([t[k] for t in clk_tables]) for k in clk_tables[0]}
+        clk_tables[-1].update(rise_power=grid(pts, 4, 1e12), fall_power=grid(pts, 5, 1e12))
+    # Where inputs may be static, every input asserted is the slowest precharge (X's charge and sixteen
+    # legs hold A up); its timing joins the worst, its energy does not.
+    energy = {k: worst([t[k] for t in clk_tables]) for k in ("rise_power", "fall_power")}
+    if static_inputs(c):
+        budget.take(n, f"{c.name} CLK to Y with every input")
+        where = work / "clk_all"
+        pts = read_points(ngspice(clk_deck(c, None, corner, netlist), where), 6, where)
+        clk_tables.append({k: grid(pts, i) for i, k in
+                           enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition"))})
+    clk = {k: worst([t[k] for t in clk_tables]) for k in ("cell_rise", "rise_transition", "cell_fall",
+                                                           "fall_transition")}
+    clk.update(energy)
     budget.take(3, f"{c.name} leakage")
     where = work / "static"
     leak = read_named(ngspice(static_deck(c, corner, netlist), where), "leak", 3, where)

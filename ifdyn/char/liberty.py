@@ -5,6 +5,7 @@ import re
 
 GEN = "ifdyn/char"
 SLEW_TEMPLATE = "delay_5x5"
+ENERGY_TEMPLATE = "energy_5x5"
 
 
 def _v(x):
@@ -15,10 +16,10 @@ def _row(values):
     return '"' + ", ".join(_v(v) for v in values) + '"'
 
 
-def _table(name, values, indent):
+def _table(name, values, indent, template=SLEW_TEMPLATE):
     pad = " " * indent
     rows = (",\n" + pad + "         ").join(_row(r) for r in values)
-    return [f"{pad}{name} ({SLEW_TEMPLATE}) {{", f"{pad}  values ({rows});", f"{pad}}}"]
+    return [f"{pad}{name} ({template}) {{", f"{pad}  values ({rows});", f"{pad}}}"]
 
 
 def header(name, corner, vdd, temp, slews, loads):
@@ -38,6 +39,9 @@ def header(name, corner, vdd, temp, slews, loads):
             f"    voltage : {vdd};", "  }", f"  default_operating_conditions : {corner};",
             f"  lu_table_template ({SLEW_TEMPLATE}) {{",
             "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 ({_row(slews)});", f"    index_2 ({_row(loads)});", "  }",
+            f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
+            "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
             f"    index_1 ({_row(slews)});", f"    index_2 ({_row(loads)});", "  }"]
 
 
@@ -60,6 +64,11 @@ def cell(c, area, figures):
           f"      max_capacitance : {_v(figures['max_load'])};", "      related_power_pin : VDD;",
           "      related_ground_pin : VSS;"]
     clk = figures["clk"]
+    # Energy of Y rising and falling with CLK, beyond leakage and the load's C VDD^2 (pJ).
+    L += ["      internal_power () {", "        related_pin : \"CLK\";"]
+    for key in ("rise_power", "fall_power"):
+        L += _table(key, clk[key], 8, ENERGY_TEMPLATE)
+    L.append("      }")
     L += ["      timing () {", "        related_pin : \"CLK\";", "        timing_sense : positive_unate;",
           "        timing_type : combinational;"]
     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):

@@ -7,14 +7,15 @@ that fails or a count past the cell's budget stops the cell with CharError.
 Thresholds are the library's: delays from 50 % to 50 %, transitions from 20 % to 80 %, and an input slew is
 the 20-80 % time of a straight ramp.
 """
-import os
 import re
 import subprocess
 from pathlib import Path
 
+from .. import spice
+
 SLEWS_NS = [0.0186, 0.0966, 0.3294, 0.6408, 1.263]
 LOADS_PF = [0.001, 0.005, 0.015, 0.04, 0.1]
-CORNERS = {"tt": ("mos_tt", 1.2, 25), "ss": ("mos_ss", 1.08, 125)}
+CORNERS = {k: spice.CORNERS[k] for k in ("tt", "ss")}   # the locked corners
 T_EDGE = 1e-9          # CLK table: the rising edge, after the precharge
 T_DATA = 5e-9          # data tables: the input edge, 4.85 ns into evaluation
 T_SETTLE = 8e-9        # after the slowest ramp, for Y to settle
@@ -53,13 +54,10 @@ def classes(c):
 
 
 def head(corner, netlist):
-    lib, vdd, temp = CORNERS[corner]
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharError(f"no extracted netlist {netlist}: run `signoff extract signoff/ifdyn.toml`")
-    return [f".lib {models}/cornerMOSlv.lib {lib}", f".temp {temp}", f".param vdd={vdd}",
-            f".include {netlist.resolve()}"]
+    return [*spice.models(corner), f".include {netlist.resolve()}"]
 
 
 def _dut(c):
@@ -205,9 +203,7 @@ POINT = re.compile(r"^point (\d+) (\d+) ((?:\S+ ?)+)$")
 def ngspice(lines, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
-        f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi")))
+    spice.spiceinit(folder)
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     try:
         p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)

@@ -14,11 +14,11 @@ cycle, the hold leakage (mean VDD power over the last HOLD_WINDOW of the hold), 
 asserting edge to Y at VDD/2 in the last switching cycle.
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from . import schematic
+from .. import spice
 from ..circuits import by_name
 
 PERIOD = 5e-9
@@ -39,9 +39,7 @@ class EnergyError(Exception):
 
 def head(extracted, names):
     """Models at tt and the extracted netlists of names; a missing netlist is an error."""
-    lib, vdd, temp = schematic.CORNERS["tt"]
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    lines = [f".lib {models}/cornerMOSlv.lib {lib}", f".temp {temp}", f".param vdd={vdd}"]
+    lines = spice.models("tt")
     for name in names:
         path = Path(extracted) / f"{name}.spice"
         if not path.is_file():

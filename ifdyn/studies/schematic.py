@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import benches, netlist
+from .. import benches, netlist, spice
 
 PERIOD = 5e-9      # energy bench: 200 MHz
 CYCLES = 3
@@ -17,20 +17,12 @@ CYCLES = 3
 RUNS = [("clk", "tt"), ("clk", "ss"), ("clk", "ss_cold"), ("noise", "tt"), ("noise", "ss"), ("hold", "fs"),
         ("energy", "tt")]
 
-CORNERS = {
-    "tt": ("mos_tt", 1.2, 25),
-    "ss": ("mos_ss", 1.08, 125),
-    "ss_cold": ("mos_ss", 1.08, -40),
-    "fs": ("mos_fs", 1.32, 125),
-}
+CORNERS = spice.CORNERS
 
 
 def header(corner):
-    lib, vdd, temp = CORNERS[corner]
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     stdcell = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    return [f".lib {models}/cornerMOSlv.lib {lib}", f".temp {temp}", f".param vdd={vdd}",
-            ".include cell.spice", f".include {stdcell}"]
+    return [*spice.models(corner), ".include cell.spice", f".include {stdcell}"]
 
 
 def wired(c, wires):
@@ -97,9 +89,7 @@ def ngspice(deck, corner, folder, what, head=None):
     """Runs a deck (its lines, title first) at a corner in folder; its "name = value" lines, or an error.
     head replaces the corner's models and the schematic includes (header) when given."""
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
-        f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi")))
+    spice.spiceinit(folder)
     if not (folder / "cell.spice").exists():
         (folder / "cell.spice").write_text("* no cell of the project's in this run\n")
     deck = deck[:1] + (header(corner) if head is None else head) + deck[1:]

@@ -8,7 +8,7 @@ module ifdyn_dpd_or16_1 (Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A1
   input CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15;
   assign Y = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15);
   specify
-    (CLK => Y) = (0.972, 0.424);
+    (CLK => Y) = (0.972, 0.439);
     (A0 => Y) = 0.959;
     (A1 => Y) = 0.959;
     (A2 => Y) = 0.959;

@@ -8,7 +8,7 @@ module ifdyn_sfld_or8_1 (Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7);
   input CLK, A0, A1, A2, A3, A4, A5, A6, A7;
   assign Y = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7);
   specify
-    (CLK => Y) = (0.309, 0.235);
+    (CLK => Y) = (0.309, 0.252);
     (A0 => Y) = 0.307;
     (A1 => Y) = 0.307;
     (A2 => Y) = 0.307;

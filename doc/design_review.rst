@@ -219,3 +219,90 @@ Review of the amended plan
      - medium
      - pairs taken only from ``legal``; a cell without them is not run
      - not built yet: ifdyn_dr_xor2_1 and the deck
+
+Review of the CCD landing and of the plan amended after it
+-----------------------------------------------------------
+
+M5 is split by its failing cases (a) to (g). The repairs of issue 16 re-measured each on the extracted
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - M4
+     - the cells do not route in a dense block: a Metal2 OBS bar over N, dense OR16 input pins, CLK not
+       a clock pin, no footprints
+     - high
+     - Metal2 open, routable pins, CLK a clock pin with edge arcs, a footprint per family and fan-in
+     - not built yet: ``make route-load`` and the block (plan:review:M4)
+   * - M5a
+     - the 'tool:' arcs row followed from the CCD's own vectors, which released one input with CLK's
+       fall
+     - high
+     - vectors whose fewest-pin transitions are each CLK arc's slowest legal state; the Liberty holds
+       that state
+     - tests/test_states.py reads every cell's vectors from signoff/ifdyn.toml; signoff's arcs item
+       ``ifdyn_ccd_or16_1/tt/delay/CLK-Y/fall`` passes (table 191.6 ps, ngspice 191.5 ps); no
+       ``ifdyn:arcs`` row in signoff/pending
+   * - M5b
+     - the CCD's CLK to Y with an input held asserted through precharge was not timed (0.517 ns at tt)
+     - high
+     - the CLK bench times the held input as well, and the worst decides
+     - benches/ifdyn_ccd_or16_1_clk.sp (second pass, ``held=1``) in the ``ccd_or16_clk_to_y_*`` rows;
+       tests/test_benches.py::test_static_input_cell_times_the_input_held_through_precharge
+   * - M5c
+     - the CCD's hold leakage was read 40 ns into a transient (0.419 nW), not settled (0.743 nW)
+     - medium
+     - DC operating points with N checked, or a transient shown to have settled
+     - tests/test_energy.py::test_hold_settles_to_the_operating_point and
+       ::test_hold_with_n_low_fails; tests/test_char.py::test_leakage_state_with_n_at_the_wrong_level_fails
+   * - M5d
+     - the CLK pin's energy as a rectified integral moved 41 % between solver tolerances
+     - medium
+     - VDD times the CLK source's net charge between the PWL corners of its rise and fall (W4)
+     - tests/test_energy.py::test_clk_energy_under_two_solver_settings
+   * - M5e
+     - the noise search stopped at VDD/2 and printed its bound as a plain value
+     - medium
+     - search the whole rail; a result at the bound is printed as ``noise_v_bound``
+     - tests/test_benches.py::test_noise_finds_a_threshold_above_half_the_rail and
+       ::test_noise_at_the_search_bound_is_printed_as_a_bound
+   * - M5f
+     - energy read before a slow output settles gave negative figures
+     - medium
+     - a settle check on every CLK and A-to-Y point; a negative internal energy is an error
+     - tests/test_char.py::test_a_point_past_the_settle_bound_fails,
+       ::test_a_point_just_inside_the_settle_bound_passes and
+       ::test_data_point_with_y_short_of_vdd_fails
+   * - M5g
+     - straight-ramp tables miss the kit's own Liberty by up to 7.3 % median; leakage counts VDD only
+     - medium
+     - a driver-shaped edge, the kit's definitions, a reference test on sg13g2_inv_1 and sg13g2_nor4_1
+     - not built yet: issue 22 (plan:review:M5g)
+   * - W1
+     - the arcs check simulates only the fewest-pin transitions, so the vectors choose the state it sees
+     - high
+     - as M5a; the characteriser simulates every listed side state and takes the worst
+     - tests/test_states.py; tests/test_char.py::test_clk_timing_is_the_worst_state_in_either_order
+   * - W2
+     - routes over N get no share of L_c once Metal2 is open
+     - medium
+     - reserve a route's coupling on every Metal2 track over N
+     - not built yet: the crossing bench and DYN.7 (plan:review:W2)
+   * - W3
+     - the 2-core budget does not close once ten cells are scaled from the measured steps
+     - medium
+     - a projected ten-cell row for every step; CLK and noise benches on the first and last pin of a class
+     - not built yet: issue 17 (plan:review:W3). doc/budget.md measures the present steps
+   * - W4
+     - a clock energy window between 50 % crossings nets to almost nothing
+     - medium
+     - the window runs between the PWL corners where CLK starts rising and starts falling
+     - tests/test_energy.py::test_idle_clk_part_against_pin_capacitance and
+       ::test_clk_window_ends_on_flat_parts (which also shows the 50 % window failing)

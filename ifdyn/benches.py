@@ -8,6 +8,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .char.states import static_inputs
 from .circuits import by_name
 
 GEN = "ifdyn/benches.py"
@@ -19,7 +20,7 @@ T_PRE = 2e-9       # precharge between its two evaluations
 T_NOISE = 20e-9    # evaluation time that a DC input level must leave Y low for
 T_HOLD = 200e-9    # keeper hold time
 LOADS = 4          # sg13g2_inv_1 inputs on Y
-NOISE_STEPS = 8    # bisection steps over 0 .. VDD/2
+NOISE_STEPS = 9    # bisection steps over 0 .. VDD
 
 
 def _ns(t):
@@ -52,7 +53,9 @@ def _inverter(c):
 
 def clk_bench(c):
     """Two evaluations a selected input, each asserting with the rising clock: CLK to Y from rest and after
-    an evaluation, and the precharge time between them. Every input is selected in turn."""
+    an evaluation, and the precharge time between them. Every input is selected in turn. Where inputs may
+    be static (a clocked device isolates the legs in precharge), each input is then also held asserted
+    from the start, through both evaluations and the precharge between them, as a latched input is."""
     t1 = 1e-9
     t_fall = t1 + T_EVAL
     t2 = t_fall + T_PRE
@@ -62,14 +65,17 @@ def clk_bench(c):
     def pwl(high, low):
         return " ".join(f"{_ns(t)} {high if on else low}" for t, on in edges)
 
-    L = _head(c, "CLK to Y and precharge, one input asserting with CLK")
-    L.insert(1, ".param sel=0")
+    modes = 2 if static_inputs(c) else 1
+    L = _head(c, "CLK to Y and precharge, one input asserting with CLK" +
+              ("; then each input held asserted throughout" if modes == 2 else ""))
+    L.insert(1, ".param sel=0 held=0")
     L.append(f"Vclk clk 0 pwl({pwl('{vdd}', '0')})")
     for k, pin in enumerate(c.inputs):
         on = f"{{sel=={k} ? {'0' if c.active_low(pin) else 'vdd'} : {_rest(c, pin)}}}"
-        rest = "{vdd}" if c.active_low(pin) else "0"
+        rest = f"{{sel=={k} && held ? {'0' if c.active_low(pin) else 'vdd'} : {_rest(c, pin)}}}"
         L.append(f"V{pin.lower()} {pin.lower()} 0 pwl({pwl(on, rest)})")
-    L += [f".tran 2p {_ns(t_end)}", ".control", "let k = 0", f"while k < {len(c.inputs)}",
+    L += [f".tran 2p {_ns(t_end)}", ".control", "let h = 0", f"while h < {modes}", "alterparam held = $&h",
+          "let k = 0", f"while k < {len(c.inputs)}",
           "alterparam sel = $&k", "reset", "run",
           f"meas tran y1 when v(y)=0.5*vdd rise=1 from={_ns(t1)}",
           f"meas tran y2 when v(y)=0.5*vdd rise=1 from={_ns(t2)}",
@@ -81,13 +87,15 @@ def clk_bench(c):
         L += [f"meas tran p_{n} when v(xdut.{n})=0.9*vdd rise=1 from={_ns(t_fall)}",
               f"let pre_{n} = (p_{n} - {t_fall + TEDGE / 2:g}) * 1e9",
               f'echo "precharge_ns = $&pre_{n}"']
-    L += ["let k = k + 1", "end", ".endc", ".end", ""]
+    L += ["let k = k + 1", "end", "let h = h + 1", "end", ".endc", ".end", ""]
     return "\n".join(L)
 
 
 def noise_bench(c):
     """Highest DC level, from rest toward asserting on every data input at once, that leaves Y under
-    10 % of VDD through 20 ns of evaluation. Bisection over 0 .. VDD/2; level 0 is tried first."""
+    10 % of VDD through 20 ns of evaluation. Bisection over the whole rail, level 0 tried first. A search
+    that never finds a failing level prints the highest passing one as noise_v_bound (a lower bound)
+    in place of noise_v."""
     t1 = 1e-9
     L = _head(c, "DC input noise level that Y rejects")
     L.append(f"Vclk clk 0 pwl(0 0 {_ns(t1)} 0 {_ns(t1 + TEDGE)} {{vdd}})")
@@ -100,15 +108,16 @@ def noise_bench(c):
             L.append(f"E{pin.lower()} {pin.lower()} 0 level 0 1")
     window = f"from={_ns(t1 + TEDGE)} to={_ns(t1 + TEDGE + T_NOISE)}"
     # Every run starts a new plot, so the search keeps its state in shell variables, not vectors.
-    L += [f".tran 10p {_ns(t1 + TEDGE + T_NOISE)}", ".control", "op", "let half = v(vdd) / 2",
-          "let tenth = v(vdd) / 10", "set lo = 0", "set hi = $&half", "set limit = $&tenth",
+    L += [f".tran 10p {_ns(t1 + TEDGE + T_NOISE)}", ".control", "op", "let rail = v(vdd)",
+          "let tenth = v(vdd) / 10", "set lo = 0", "set hi = $&rail", "set limit = $&tenth", "set bound = 1",
           "alter vlevel dc = 0", "run", f"meas tran ymax max v(y) {window}",
-          "if ymax >= $limit", "set hi = 0", "end",
+          "if ymax >= $limit", "set hi = 0", "set bound = 0", "end",
           f"repeat {NOISE_STEPS}", "if $hi > $lo",
           "let mid = ($lo + $hi) / 2", "set mid = $&mid", "alter vlevel dc = $mid", "run",
           f"meas tran ymax max v(y) {window}",
-          "if ymax < $limit", "set lo = $mid", "else", "set hi = $mid", "end", "end", "end",
-          'echo "noise_v = $lo"', ".endc", ".end", ""]
+          "if ymax < $limit", "set lo = $mid", "else", "set hi = $mid", "set bound = 0", "end", "end", "end",
+          "if $bound > 0", 'echo "noise_v_bound = $lo"', "else", 'echo "noise_v = $lo"', "end",
+          ".endc", ".end", ""]
     return "\n".join(L)
 
 

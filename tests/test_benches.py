@@ -8,14 +8,14 @@ import pytest
 
 from ifdyn.benches import TEDGE, clk_bench, hold_bench, noise_bench
 from ifdyn.circuits import by_name
-from ifdyn.circuits.base import Circuit
+from ifdyn.circuits.base import Circuit, Device
 from ifdyn.circuits.sfld import output_stage
 from ifdyn.kit import Kit
 from conftest import ROOT
 
 KIT = Kit().root
 VDD = 1.2
-STEP = VDD / 2 / 2 ** 8   # last bisection step of the noise bench
+STEP = VDD / 2 ** 9   # last bisection step of the noise bench
 TIMEOUT = 120
 
 OR8 = by_name("ifdyn_sfld_or8_1")
@@ -139,6 +139,18 @@ def test_noise_finds_threshold(noise, c, threshold):
 
 
 @CIRCUITS
+def test_noise_finds_a_threshold_above_half_the_rail(noise, c):
+    assert 0.79 - STEP - 1e-6 <= noise(c, 0.79) <= 0.79
+
+
+@CIRCUITS
+def test_noise_at_the_search_bound_is_printed_as_a_bound(tmp_path, c):
+    # Y never rises, so every level passes: the result is a lower bound, and noise_v is not printed.
+    figures = run(tmp_path, stand_in(c, y="0"), noise_bench(c), {"noise_v_bound": 1, "noise_v": 0})
+    assert VDD - 2 * STEP - 1e-6 <= figures["noise_v_bound"][0] < VDD
+
+
+@CIRCUITS
 def test_noise_rises_with_threshold(noise, c):
     assert noise(c, 0.31) > noise(c, 0.30)
 
@@ -191,6 +203,29 @@ def test_dead_input_leaves_no_delay(tmp_path):
         check(figures, errors, {"clk_to_y_ns": 4})
 
 
+# A cell whose legs a clocked device isolates in precharge: its inputs may be static.
+OR2_STATIC = Circuit("ifdyn_ccd_or2_1", "ccd", 2, ["A0_N", "A1_N"],
+                     output_stage() + [Device("EVAL", "pmos", "X", "CLKB", "VDD", 500, 130, "evaluation")],
+                     foot="VSS")
+LATE = 600e-12
+
+
+def test_static_input_cell_times_the_input_held_through_precharge(tmp_path):
+    # Y follows CLK only where the input was already asserted LATE before, so an input asserting with
+    # CLK gives LATE and one held through precharge gives the clock's own delay.
+    c = OR2_STATIC
+    lines = []
+    for pin in c.inputs:
+        lines += delayed(pin.lower(), f"{pin.lower()}_late", LATE)
+    gate = " || ".join(f"(v(vdd) - v({p.lower()}_late)) > v(vdd) / 2" for p in c.inputs)
+    cell = stand_in(c, y=f"({gate}) ? v(clkd) : 0", n="v(vdd) - v(clkp)",
+                    extra=lines + delayed("clk", "clkd", 200e-12) + delayed("clk", "clkp", PRE_DELAY))
+    values = run(tmp_path, cell, clk_bench(c), {"clk_to_y_ns": 8, "precharge_ns": 4})
+    asserting, held = values["clk_to_y_ns"][:4], values["clk_to_y_ns"][4:]
+    assert asserting == pytest.approx([LATE * 1e9] * 4, abs=5e-3)
+    assert held == pytest.approx([0.2] * 4, abs=2e-3)
+
+
 # KEEPER HOLD
 
 def hold_cell(c, levels):
@@ -236,7 +271,7 @@ def test_unknown_cell_exits_2(tmp_path):
 
 
 def test_missing_figure_raises(tmp_path):
-    deck = noise_bench(OR8).replace('echo "noise_v = $lo"\n', "")
+    deck = noise_bench(OR8).replace('echo "noise_v = $lo"', 'echo "no figure"')
     figures, errors = simulate(tmp_path, noise_cell(OR8, None), deck)
     assert figures == []
     with pytest.raises(BenchError, match="0 lines of noise_v"):

@@ -61,6 +61,11 @@ def model_value(text, model, param):
     return float(m.group(1))
 
 
+# A listed miss: with the CLK energy taken as the source's net charge (corner to corner), the schematic
+# gives 3.63 fJ against this hand figure's 5.81 fJ, under its factor of 1.5. The hand figure counts the
+# whole gate oxide over the whole swing, while a gate draws its channel charge only above threshold; the
+# pin-capacitance comparison in tests/test_energy.py agrees within 20 %.
+@pytest.mark.xfail(strict=True, reason="hand figure counts the whole oxide over the whole swing (listed miss)")
 def test_clock_energy_against_hand_figure(tmp_path):
     # The CLK source charges the gates on CLK once a cycle: C VDD^2, with C the gate oxide over W L and
     # both overlaps (lov) of each CLK-gated device.

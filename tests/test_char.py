@@ -4,23 +4,36 @@ import re
 
 import pytest
 
-from ifdyn.char import core, liberty
+from ifdyn.char import core, liberty, states
 from ifdyn.circuits import by_name
 
 CELL = "ifdyn_sfld_or8_1"
 N = len(core.SLEWS_NS) * len(core.LOADS_PF)
 
 
-def fake_ngspice(lines, folder):
-    """What each deck prints when every point and state gives a value."""
+def fake_ngspice(lines, folder, clk_point=None, node=None):
+    """What each deck prints when every point and state gives a settled value. clk_point(title, i, j)
+    may give a CLK point's values."""
     title = lines[0]
     if "leakage" in title:
-        return "\n".join(f"leak {k} 100.0" for k in range(3)) + "\n"
+        levels = node or [1.2, 1.2, 0.0]
+        return "".join(f"leak {k} 100.0\nnode {k} {levels[k]}\n" for k in range(3))
     if "capacitance" in title:
         return "cap 1.5\n"
-    width = 6 if "CLK to Y" in title else 2
-    return "".join(f"point {i} {j} " + " ".join(["1e-10"] * width) + "\n"
-                   for i in range(len(core.SLEWS_NS)) for j in range(len(core.LOADS_PF)))
+    out = []
+    for i in range(len(core.SLEWS_NS)):
+        for j in range(len(core.LOADS_PF)):
+            if "CLK to Y" in title:
+                values = (clk_point or settled_point)(title, i, j)
+            else:
+                values = [1e-10, 1e-10, 1.2]
+            out.append(f"point {i} {j} " + " ".join(f"{v:g}" for v in values) + "\n")
+    return "".join(out)
+
+
+def settled_point(title, i, j):
+    # dr tr df tf, rise and fall energy, Y before each leakage window, drift over each window
+    return [1e-10, 1e-10, 1e-10, 1e-10, 1e-14, 1e-14, 1.2, 0.0, 0.0, 0.0]
 
 
 def test_budget_counts_every_run_and_one_less_fails(monkeypatch, tmp_path):
@@ -28,7 +41,7 @@ def test_budget_counts_every_run_and_one_less_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(core, "head", lambda corner, netlist: [])
     c = by_name(CELL)
     fig = core.characterise(c, "tt", tmp_path / "x.spice", tmp_path)
-    assert fig["runs"] == core.budget_for(c) == 2 * N + 3 + len(c.inputs) + 1
+    assert fig["runs"] == core.budget_for(c) == 3 * N + 3 + len(c.inputs) + 1
     with pytest.raises(core.CharError, match="past the budget"):
         core.characterise(c, "tt", tmp_path / "x.spice", tmp_path, core.Budget(core.budget_for(c) - 1))
 
@@ -121,13 +134,86 @@ def test_specify_reads_the_middle_point_and_refuses_a_missing_table():
         liberty.specify(by_name("ifdyn_dfd_or8_1"), text)
 
 
-def test_static_input_cell_adds_an_all_asserted_clk_table(monkeypatch, tmp_path):
-    monkeypatch.setattr(core, "ngspice", fake_ngspice)
+def run_fake(monkeypatch, tmp_path, cell, **kw):
+    monkeypatch.setattr(core, "ngspice", lambda lines, folder: fake_ngspice(lines, folder, **kw))
     monkeypatch.setattr(core, "head", lambda corner, netlist: [])
+    c = by_name(cell)
+    return c, core.characterise(c, "tt", tmp_path / "x.spice", tmp_path)
+
+
+@pytest.mark.parametrize("cell", [CELL, "ifdyn_ccd_or16_1"])
+def test_clk_timing_is_the_worst_state_in_either_order(monkeypatch, tmp_path, cell):
+    # The two states of a class differ at two points, each the slower at one; energy is the first's.
+    def point(title, i, j):
+        first = title.endswith(("all_released_A0", "held_A0_N"))
+        slow_here = (i, j) == (0, 0) if first else (i, j) == (4, 4)
+        v = settled_point(title, i, j)
+        v[2] = 3e-10 if slow_here else 1e-10
+        v[4] = 1e-14 if first else 4e-14
+        return v
+    c, fig = run_fake(monkeypatch, tmp_path, cell, clk_point=point)
+    assert fig["clk"]["cell_fall"][0][0] == pytest.approx(0.3) and fig["clk"]["cell_fall"][4][4] == pytest.approx(0.3)
+    assert fig["clk"]["cell_fall"][2][2] == pytest.approx(0.1)
+    assert fig["clk"]["rise_power"][2][2] == pytest.approx(0.01)
+    assert fig["runs"] == core.budget_for(c) == 3 * N + 3 + len(c.inputs) + 1
+
+
+@pytest.mark.parametrize("index,value,needle", [
+    (6, 1.2 * 0.989, "rise, all_released_A0, point 3 1: Y at"),
+    (7, 1.2 * 0.011, "fall, all_released_A0, point 3 1: Y at"),
+    (4, -1e-16, "rise, all_released_A0, point 3 1: negative internal energy"),
+    (8, 1.0101e-16 + 5e-18, "rise, all_released_A0, point 3 1: the supply still moves"),
+    (9, -(1.0101e-16 + 5e-18), "fall, all_released_A0, point 3 1: the supply still moves"),
+])
+def test_a_point_past_the_settle_bound_fails(monkeypatch, tmp_path, index, value, needle):
+    def point(title, i, j):
+        v = settled_point(title, i, j)
+        if (i, j) == (3, 1) and "one_released" not in title:
+            v[index] = value
+        return v
+    with pytest.raises(core.CharError, match=f"ifdyn_sfld_or8_1 CLK to Y {needle}"):
+        run_fake(monkeypatch, tmp_path, CELL, clk_point=point)
+
+
+@pytest.mark.parametrize("index,value", [(6, 1.2 * 0.991), (7, 1.2 * 0.009), (8, 0.99e-16 + 5e-18),
+                                         (9, -(0.99e-16 + 5e-18))])
+def test_a_point_just_inside_the_settle_bound_passes(monkeypatch, tmp_path, index, value):
+    def point(title, i, j):
+        v = settled_point(title, i, j)
+        if (i, j) == (3, 1):
+            v[index] = value
+        return v
+    run_fake(monkeypatch, tmp_path, CELL, clk_point=point)
+
+
+def test_data_point_with_y_short_of_vdd_fails(monkeypatch, tmp_path):
+    def data(lines, folder):
+        text = fake_ngspice(lines, folder)
+        if "to Y at" in lines[0] and "CLK" not in lines[0]:
+            text = text.replace("point 2 4 1e-10 1e-10 1.2", "point 2 4 1e-10 1e-10 1.18")
+        return text
+    monkeypatch.setattr(core, "ngspice", data)
+    monkeypatch.setattr(core, "head", lambda corner, netlist: [])
+    with pytest.raises(core.CharError, match="A0 to Y point 2 4: Y at 1.18"):
+        core.characterise(by_name(CELL), "tt", tmp_path / "x.spice", tmp_path)
+
+
+@pytest.mark.parametrize("node,needle", [([1.2, 0.9, 0.0], "CLK & !A0"), ([1.2, 1.2, 0.2], "CLK & A0")])
+def test_leakage_state_with_n_at_the_wrong_level_fails(monkeypatch, tmp_path, node, needle):
+    with pytest.raises(core.CharError, match=f"leakage state {needle}"):
+        run_fake(monkeypatch, tmp_path, CELL, node=node)
+
+
+def test_clk_decks_follow_the_side_state(tmp_path):
+    (tmp_path / "x.spice").write_text("* netlist\n")
     ccd = by_name("ifdyn_ccd_or16_1")
-    fig = core.characterise(ccd, "tt", tmp_path / "x.spice", tmp_path)
-    assert fig["runs"] == core.budget_for(ccd) == 3 * N + 3 + len(ccd.inputs) + 1
-    deck = core.clk_deck(ccd, None, "tt", tmp_path / "x.spice")
-    assert all(f"v{p.lower()} {p.lower()} 0 0" in "\n".join(deck).lower() for p in ccd.inputs)
+    held, every = states.scenarios(ccd, "A0_N")
+    deck = "\n".join(core.clk_deck(ccd, held, "tt", tmp_path / "x.spice")).lower()
+    assert "va0_n a0_n 0 pwl(0 0 " in deck and "va1_n a1_n 0 pwl(0 {vdd} 9.1" in deck
+    deck = "\n".join(core.clk_deck(ccd, every, "tt", tmp_path / "x.spice")).lower()
+    assert all(f"v{p.lower()} {p.lower()} 0 pwl(0 0)" in deck for p in ccd.inputs)
+    sfld = by_name(CELL)
     with pytest.raises(core.CharError, match="not a legal state"):
-        core.clk_deck(by_name(CELL), None, "tt", tmp_path / "x.spice")
+        core.clk_deck(sfld, states.Scenario("bad", before=("A0",)), "tt", tmp_path / "x.spice")
+    with pytest.raises(core.CharError, match="never asserted"):
+        core.clk_deck(sfld, states.Scenario("bad", with_rise=("A0",), released=("A1",)), "tt", tmp_path / "x.spice")

@@ -12,6 +12,7 @@ import subprocess
 from pathlib import Path
 
 from .. import spice
+from .states import scenarios, static_inputs
 
 SLEWS_NS = [0.0186, 0.0966, 0.3294, 0.6408, 1.263]
 LOADS_PF = [0.001, 0.005, 0.015, 0.04, 0.1]
@@ -19,7 +20,14 @@ CORNERS = {k: spice.CORNERS[k] for k in ("tt", "ss")}   # the locked corners
 T_EDGE = 1e-9          # CLK table: the rising edge, after the precharge
 T_DATA = 5e-9          # data tables: the input edge, 4.85 ns into evaluation
 T_SETTLE = 8e-9        # after the slowest ramp, for Y to settle
-T_EVAL = 6e-9          # CLK table: evaluation before CLK falls
+T_EVAL = 6e-9          # CLK table: evaluation before the later inputs assert
+T_LATER = 2e-9         # CLK table: from the later inputs to CLK's fall
+T_LATER_EDGE = 50e-12
+LEAD = 0.5e-9          # leakage window at the end of each energy window
+SETTLE_V = 0.01        # Y within 1 % of VDD of its rail before a leakage window
+SETTLE_E = 0.01        # supply drift there: 1 % of the point's energy
+SETTLE_FLOOR_J = 5e-18
+NODE_V = 0.1          # N at a leakage state's operating point: within 10 % of VDD of its rail
 RAMP = 1 / 0.6         # full ramp over its 20-80 % time
 
 
@@ -39,10 +47,11 @@ class Budget:
 
 
 def budget_for(c):
-    """Runs a cell may use at a corner: its A-to-Y and CLK tables (one each a class, and one CLK table with
-    every input asserted where inputs may be static), three leakage states and one capacitance run a pin."""
+    """Runs a cell may use at a corner: a class's A-to-Y table and one CLK table a side state, three
+    leakage states and one capacitance run a pin."""
     points = len(SLEWS_NS) * len(LOADS_PF)
-    return points * (2 * len(classes(c)) + (1 if static_inputs(c) else 0)) + 3 + len(c.inputs) + 1
+    tables = sum(1 + len(scenarios(c, members[0])) for members in classes(c))
+    return points * tables + 3 + len(c.inputs) + 1
 
 
 def classes(c):
@@ -102,57 +111,93 @@ def data_deck(c, pin, corner, netlist):
     edge = "fall" if c.active_low(pin) else "rise"
     lines += [f".tran 5p {stop:g}"]
     lines += _loop([f"meas tran d trig v({pin.lower()}) val={v50} {edge}=1 targ v(y) val={v50} rise=1",
-                    f"meas tran t trig v(y) val={v20} rise=1 targ v(y) val={v80} rise=1"],
-                   'echo "point $&i $&j $&d $&t"')
+                    f"meas tran t trig v(y) val={v20} rise=1 targ v(y) val={v80} rise=1",
+                    f"meas tran ye find v(y) at={stop - LEAD:g}"],
+                   'echo "point $&i $&j $&d $&t $&ye"')
     return lines
 
 
-def clk_deck(c, pin, corner, netlist):
-    """Y rising with CLK and falling with it. A footless cell's pin asserts on CLK's ramp and returns to rest
-    with it; where a clocked device isolates the legs in precharge (the CCD's EVAL), the pin is asserted
-    throughout, as a static input latched in precharge is. pin None asserts every input (such cells only)."""
+def clk_deck(c, scenario, corner, netlist):
+    """Y rising with CLK and falling with it, in one side state (ifdyn.char.states.Scenario): inputs
+    asserted from the start, on CLK's rising ramp, T_EVAL into evaluation once Y has settled, and
+    released on CLK's falling ramp."""
     v50, v20, v80 = (_at(corner, s) for s in (0.5, 0.2, 0.8))
-    fall = T_EDGE + max(SLEWS_NS) * 1e-9 * RAMP + T_EVAL
+    vdd = CORNERS[corner][1]
+    t_more = T_EDGE + max(SLEWS_NS) * 1e-9 * RAMP + T_EVAL
+    fall = t_more + T_LATER
     stop = fall + max(SLEWS_NS) * 1e-9 * RAMP + T_SETTLE
     ramp = f"sl*{RAMP:.6f}"
     clk = f"pwl(0 0 {T_EDGE:g} 0 {{{T_EDGE:g}+{ramp}}} {{vdd}} {fall:g} {{vdd}} {{{fall:g}+{ramp}}} 0)"
-    ref = pin or c.inputs[0]
-    if any(c.active_low(p) != c.active_low(ref) for p in c.inputs):
-        raise CharError(f"{c.name}: inputs of both senses")
-    rest, on = _rest(c, ref), _asserted(c, ref)
-    if static_inputs(c):
-        data = on
-    else:
-        data = f"pwl(0 {rest} {T_EDGE:g} {rest} {{{T_EDGE:g}+{ramp}}} {on} {fall:g} {on} {{{fall:g}+{ramp}}} {rest})"
-    pins = c.inputs if pin is None else [pin]
-    if pin is None and not static_inputs(c):
-        raise CharError(f"{c.name}: every input asserted in precharge is not a legal state of a footless cell")
-    lines = [f"* {c.name} CLK to Y at {corner}", *head(corner, netlist), ".param sl=0.1n cl=1f", *_dut(c),
-             "Cl y 0 {cl}", f"Vclk clk 0 {clk}"]
-    lines += [f"V{p.lower()} {p.lower()} 0 {data if p in pins else _rest(c, p)}" for p in c.inputs]
+    named = [*scenario.before, *scenario.with_rise, *scenario.later]
+    if not set(named) | set(scenario.released) <= set(c.inputs) or len(set(named)) != len(named):
+        raise CharError(f"{c.name} {scenario.name}: an unknown pin, or a pin asserted twice")
+    if not set(scenario.released) <= set(named):
+        raise CharError(f"{c.name} {scenario.name}: a pin released that was never asserted")
+    if scenario.before and not static_inputs(c):
+        raise CharError(f"{c.name} {scenario.name}: an input asserted in precharge is not a legal state of a "
+                        "footless cell")
+
+    def source(p):
+        rest, on = _rest(c, p), _asserted(c, p)
+        if p in scenario.before:
+            points = [f"0 {on}"]
+        elif p in scenario.with_rise:
+            points = [f"0 {rest}", f"{T_EDGE:g} {rest}", f"{{{T_EDGE:g}+{ramp}}} {on}"]
+        elif p in scenario.later:
+            points = [f"0 {rest}", f"{t_more:g} {rest}", f"{t_more + T_LATER_EDGE:g} {on}"]
+        else:
+            return rest
+        if p in scenario.released:
+            points += [f"{fall:g} {on}", f"{{{fall:g}+{ramp}}} {rest}"]
+        return "pwl(" + " ".join(points) + ")"
+
+    lines = [f"* {c.name} CLK to Y at {corner}, {scenario.name}", *head(corner, netlist), ".param sl=0.1n cl=1f",
+             *_dut(c), "Cl y 0 {cl}", f"Vclk clk 0 {clk}"]
+    lines += [f"V{p.lower()} {p.lower()} 0 {source(p)}" for p in c.inputs]
     lines += [f".tran 5p {stop:g}"]
-    # Energy beyond leakage: the rise window less the evaluated state's leakage and the load's C VDD^2,
-    # the fall window less the precharged state's leakage; VDD's energy only.
-    vdd = CORNERS[corner][1]
-    lead = 0.5e-9
+    # Energy beyond leakage, VDD's only: the rise window less the evaluated state's leakage and the load's
+    # C VDD^2, the fall window less the precharged state's leakage. Each leakage is the mean over the last
+    # LEAD of its window; Y there and the drift between the halves of it go to the settle check.
+    rise_lead, fall_lead = t_more - LEAD, stop - LEAD
+    half = LEAD / 2
     lines += _loop([f"meas tran dr trig v(clk) val={v50} rise=1 targ v(y) val={v50} rise=1",
                     f"meas tran tr trig v(y) val={v20} rise=1 targ v(y) val={v80} rise=1",
                     f"meas tran df trig v(clk) val={v50} fall=1 targ v(y) val={v50} fall=1",
                     f"meas tran tf trig v(y) val={v80} fall=1 targ v(y) val={v20} fall=1",
                     "let p_vdd = -v(vdd) * i(vdd)",
-                    f"meas tran er integ p_vdd from={T_EDGE:g} to={fall:g}",
+                    f"meas tran er integ p_vdd from={T_EDGE:g} to={t_more:g}",
                     f"meas tran ef integ p_vdd from={fall:g} to={stop:g}",
-                    f"meas tran pe avg p_vdd from={fall - lead:g} to={fall:g}",
-                    f"meas tran pp avg p_vdd from={T_EDGE - lead:g} to={T_EDGE:g}",
-                    f"let eri = er - pe * {fall - T_EDGE:g} - load_f * {vdd * vdd:g}",
-                    f"let efi = ef - pp * {stop - fall:g}"],
-                   'echo "point $&i $&j $&dr $&tr $&df $&tf $&eri $&efi"')
+                    f"meas tran pe avg p_vdd from={rise_lead:g} to={t_more:g}",
+                    f"meas tran pp avg p_vdd from={fall_lead:g} to={stop:g}",
+                    f"meas tran pe1 avg p_vdd from={rise_lead:g} to={rise_lead + half:g}",
+                    f"meas tran pe2 avg p_vdd from={rise_lead + half:g} to={t_more:g}",
+                    f"meas tran pp1 avg p_vdd from={fall_lead:g} to={fall_lead + half:g}",
+                    f"meas tran pp2 avg p_vdd from={fall_lead + half:g} to={stop:g}",
+                    f"meas tran yr find v(y) at={rise_lead:g}",
+                    f"meas tran yf find v(y) at={fall_lead:g}",
+                    f"let eri = er - pe * {t_more - T_EDGE:g} - load_f * {vdd * vdd:g}",
+                    f"let efi = ef - pp * {stop - fall:g}",
+                    f"let sr = (pe1 - pe2) * {t_more - T_EDGE:g}",
+                    f"let sf = (pp1 - pp2) * {stop - fall:g}"],
+                   'echo "point $&i $&j $&dr $&tr $&df $&tf $&eri $&efi $&yr $&yf $&sr $&sf"')
     return lines
 
 
-def static_inputs(c):
-    """Inputs may sit asserted while CLK is low: a clocked device (role evaluation) isolates the legs."""
-    return bool(c.role("evaluation"))
+def settled(c, what, level, rail, vdd, energy=None, drift=0.0):
+    """Raises CharError unless Y lies within SETTLE_V of VDD from its rail before the leakage window and,
+    for an energy, the supply is flat there: the two halves' mean powers, times the window the leakage is
+    subtracted over, differ by at most SETTLE_E of the energy plus SETTLE_FLOOR_J. A negative energy is
+    an error."""
+    if abs(level - rail) > SETTLE_V * vdd:
+        raise CharError(f"{c.name} {what}: Y at {level:.4g} V before the leakage window, not within "
+                        f"{SETTLE_V:.0%} of VDD of {rail:g} V")
+    if energy is None:
+        return
+    if energy < 0:
+        raise CharError(f"{c.name} {what}: negative internal energy {energy:.4g} J")
+    if abs(drift) > SETTLE_E * abs(energy) + SETTLE_FLOOR_J:
+        raise CharError(f"{c.name} {what}: the supply still moves in the leakage window ({drift:.3g} J over "
+                        f"the energy window against {energy:.3g} J)")
 
 
 def states(c):
@@ -168,7 +213,8 @@ def states(c):
 
 
 def static_deck(c, corner, netlist):
-    """Leakage in each state: DC, with N started high (the keeper holds it there in evaluation)."""
+    """Leakage in each state: DC, with N started high (the keeper holds it there in evaluation); N is
+    printed, so that an operating point in the wrong state fails."""
     vdd = CORNERS[corner][1]
     lines = [f"* {c.name} leakage at {corner}", *head(corner, netlist), *_dut(c), ".nodeset v(xdut.n)={vdd}"]
     lines += [f"V{p.lower()} {p.lower()} 0 dc {_rest(c, p)}" for p in ["CLK", *c.inputs]]
@@ -178,7 +224,8 @@ def static_deck(c, corner, netlist):
         for p in c.inputs:
             level = _asserted(c, p) if p == pin else _rest(c, p)
             ctl.append(f"alter v{p.lower()} dc = {vdd if level == '{vdd}' else 0}")
-        ctl += ["op", "let leak = -i(vdd) * v(vdd) * 1e12", f'echo "leak {k} $&leak"']
+        ctl += ["op", "let leak = -i(vdd) * v(vdd) * 1e12", f'echo "leak {k} $&leak"',
+                "let node = v(xdut.n)", f'echo "node {k} $&node"']
     ctl.append(".endc")
     return lines + ctl + [".end"]
 
@@ -261,45 +308,56 @@ def read_named(text, key, count, where):
     return [out[k] for k in range(count)]
 
 
+CLK_KEYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
 def characterise(c, corner, netlist, work, budget=None):
     """Every figure of the cell at the corner; figures as ifdyn.char.liberty.cell takes them."""
     budget = budget or Budget(budget_for(c))
     work = Path(work)
+    vdd = CORNERS[corner][1]
     n = len(SLEWS_NS) * len(LOADS_PF)
-    data, rise = {}, []
+    data, first = {}, []
     for members in classes(c):
         pin = members[0]
         budget.take(n, f"{c.name} {pin} to Y")
         where = work / f"data_{pin}"
-        pts = read_points(ngspice(data_deck(c, pin, corner, netlist), where), 2, where)
+        pts = read_points(ngspice(data_deck(c, pin, corner, netlist), where), 3, where)
+        for (i, j), values in sorted(pts.items()):
+            settled(c, f"{pin} to Y point {i} {j}", values[2], vdd, vdd)
         table = {"cell_rise": grid(pts, 0), "rise_transition": grid(pts, 1)}
         for p in members:
             data[p] = table
-        rise.append(pin)
-    # CLK to Y: the worst over the classes' pins.
-    clk_tables = []
-    for pin in rise:
-        budget.take(n, f"{c.name} CLK to Y with {pin}")
-        where = work / f"clk_{pin}"
-        pts = read_points(ngspice(clk_deck(c, pin, corner, netlist), where), 6, where)
-        clk_tables.append({k: grid(pts, i) for i, k in
-                           enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition"))})
-        clk_tables[-1].update(rise_power=grid(pts, 4, 1e12), fall_power=grid(pts, 5, 1e12))
-    # Where inputs may be static, every input asserted is the slowest precharge (X's charge and sixteen
-    # legs hold A up); its timing joins the worst, its energy does not.
-    energy = {k: worst([t[k] for t in clk_tables]) for k in ("rise_power", "fall_power")}
-    if static_inputs(c):
-        budget.take(n, f"{c.name} CLK to Y with every input")
-        where = work / "clk_all"
-        pts = read_points(ngspice(clk_deck(c, None, corner, netlist), where), 6, where)
-        clk_tables.append({k: grid(pts, i) for i, k in
-                           enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition"))})
-    clk = {k: worst([t[k] for t in clk_tables]) for k in ("cell_rise", "rise_transition", "cell_fall",
-                                                           "fall_transition")}
-    clk.update(energy)
+        first.append(pin)
+
+    # CLK to Y: timing is the worst over every class and side state; energy is that of each class's first
+    # state, the slowest, which the vectors hold.
+    timing, energy = [], []
+    for pin in first:
+        for k, scenario in enumerate(scenarios(c, pin)):
+            budget.take(n, f"{c.name} CLK to Y, {scenario.name}")
+            where = work / f"clk_{scenario.name}"
+            pts = read_points(ngspice(clk_deck(c, scenario, corner, netlist), where), 10, where)
+            for (i, j), v in sorted(pts.items()):
+                dr, tr, df, tf, eri, efi, yr, yf, sr, sf = v
+                point = f"point {i} {j}"
+                settled(c, f"CLK to Y rise, {scenario.name}, {point}", yr, vdd, vdd, eri, sr)
+                settled(c, f"CLK to Y fall, {scenario.name}, {point}", yf, 0.0, vdd, efi, sf)
+            timing.append({key: grid(pts, m) for m, key in enumerate(CLK_KEYS)})
+            if k == 0:
+                energy.append({"rise_power": grid(pts, 4, 1e12), "fall_power": grid(pts, 5, 1e12)})
+    clk = {key: worst([t[key] for t in timing]) for key in CLK_KEYS}
+    clk.update({key: worst([e[key] for e in energy]) for key in ("rise_power", "fall_power")})
+
     budget.take(3, f"{c.name} leakage")
     where = work / "static"
-    leak = read_named(ngspice(static_deck(c, corner, netlist), where), "leak", 3, where)
+    text = ngspice(static_deck(c, corner, netlist), where)
+    leak = read_named(text, "leak", 3, where)
+    for k, (level, (when, clk_level, pin)) in enumerate(zip(read_named(text, "node", 3, where), states(c))):
+        rail = 0.0 if pin else vdd
+        if abs(level - rail) > NODE_V * vdd:
+            raise CharError(f"{c.name} leakage state {when}: N at {level:.4g} V, not within {NODE_V:.0%} of "
+                            f"VDD of {rail:g} V")
     caps = {}
     for pin in ["CLK", *c.inputs]:
         budget.take(1, f"{c.name} {pin} capacitance")

@@ -43,22 +43,22 @@ DPD_INV_P_FINGERS = 2
 DPD_INV_N_W = 150
 
 # CURRENT-COMPARISON
-# Chosen from the schematic sweep in reports/ccd_sizing.md (doc/cells.md): the N-gated cut, two diode
-# fingers each over its own cut, one mirror finger, and PRE at 0.7 um: at 0.5 um the extracted cell missed
-# the precharge limit (0.2565 ns at ss).
-CCD_LEG_W = 300
-CCD_EVAL_W = 500
+# A latched input held through precharge leaves X low, and at the sweep's sizes EVAL recharged it too
+# slowly (CLK to Y 0.517 ns extracted, tt). Narrower legs, cuts, diodes and mirror unload A and N and keep
+# the diode to mirror ratio that the noise limit needs. The lighter N lets PRE return to 0.5 um.
+CCD_LEG_W = 150
+CCD_EVAL_W = 600
 CCD_CUT = "n"
-CCD_CUT_W = 500          # each cut finger
+CCD_CUT_W = 200          # each cut finger; equal to the diode finger it shares a diffusion with
 CCD_DIS_W = 300
-CCD_DIODE_W = 500        # each diode finger
+CCD_DIODE_W = 200        # each diode finger
 CCD_DIODE_FINGERS = 2
-CCD_MIRROR_W = 500
+CCD_MIRROR_W = 300
 CCD_MIRROR_FINGERS = 1
-CCD_PRE_W = 700
+CCD_PRE_W = 500
 CCD_KEEPER_W = 300       # each of the two in series
 CCD_KEEPER_L = 130
 CCD_INV_P_W = 840
-CCD_INV_N_W = 300
+CCD_INV_N_W = 150        # high-skew inverter: Y rises early on a falling N
 CCD_CLOCK_P_W = 500
 CCD_CLOCK_N_W = 300

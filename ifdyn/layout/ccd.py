@@ -51,6 +51,13 @@ class CcdLayout(DominoLayout):
                              f"mirror finger; missing {missing}, not drawn {extra}")
         if len(c.role("leg")) % 2:
             raise ValueError(f"{c.name}: odd fan-in leaves A at the legs' end")
+        # A cut and its diode share an uncontacted diffusion as tall as the narrower, which would notch
+        # the wider one's channel.
+        for k in range(2):
+            diode, cut = c.device(f"DIODE{k}"), c.device(f"CUTN{k}")
+            if diode.w != cut.w:
+                raise ValueError(f"{c.name}: CUTN{k} ({cut.w} nm) and DIODE{k} ({diode.w} nm) must be equally "
+                                 "wide")
         return {n: c.device(n) for n in need}
 
     # Geometry helpers ----------------------------------------------------------------------------
@@ -164,26 +171,33 @@ class CcdLayout(DominoLayout):
         # the template's pSD.
         ext = r.Cnt_a // 2 + r.Cnt_c
         edge = max(r.Act_b // 2, r.pSD_c - t.psd_ext) + ext
+
+        def cg(gate, *others):
+            """Contact column to gate, where the column's diffusion also serves the other gates."""
+            return self._cg(self._region(gate, *others), gate)
+
         x = {}
         x["cB"] = _snap(edge, r.grid)
-        x["gCK"] = x["cB"] + max(h, hw + r.M1_b + hp)                # the CLK pin's room beside CLKB
-        x["cV1"] = x["gCK"] + h
+        x["gCK"] = x["cB"] + max(cg(D["CKP"]), cg(D["CKN"]), hw + r.M1_b + hp)  # the CLK pin's room by CLKB
+        x["cV1"] = x["gCK"] + max(cg(D["CKP"], D["EVAL"]), cg(D["CKN"], D["DIS"]))
         e_off = self._end_offset(D["EVAL"])
-        x["gE"] = max(x["cV1"] + h, x["gCK"] + D["CKP"].l // 2 + r.Gat_b + pc + e_off)
-        x["cA1"] = x["gE"] + h
+        x["gE"] = max(x["cV1"] + max(cg(D["EVAL"], D["CKP"]), cg(D["DIS"], D["CKN"])),
+                      x["gCK"] + D["CKP"].l // 2 + r.Gat_b + pc + e_off)
+        x["cA1"] = x["gE"] + cg(D["DIS"])
         # Legs: the first gate's pin keeps room for a Via1's Metal1 (V1.a, V1.c) at M1.b from cA1's riser.
         pin_room = _snap(via_m1 // 2 + r.M1_b + hw, r.grid)
-        first = self._cg(self._region(D["EVAL"], legs[0]), legs[0])
-        x["cX0"] = max(x["gE"] + self._cg(self._region(D["EVAL"], legs[0]), D["EVAL"]),
-                       x["cA1"] + pin_room - first)
+        first = cg(legs[0], D["EVAL"])
+        x["cX0"] = max(x["gE"] + cg(D["EVAL"], legs[0]), x["cA1"] + pin_room - first)
         pcols = [_C("c", x["cB"], "CLKB"), _C("g", x["gCK"], dev=D["CKP"]), _C("c", x["cV1"], "VDD"),
                  _C("g", x["gE"], dev=D["EVAL"]), _C("c", x["cX0"], "X")]
         xx = x["cX0"] + first
         for i, leg in enumerate(legs):
             pcols.append(_C("g", xx, dev=leg))
-            xx += h
+            after = legs[i + 1:i + 2]
+            xx += cg(leg, *after)
             pcols.append(_C("c", xx, "A" if i % 2 == 0 else "X"))
-            xx += h
+            if after:
+                xx += cg(after[0], leg)
         x["cXn"] = pcols[-1].x
         ncols1 = [_C("c", x["cB"], "CLKB"), _C("g", x["gCK"], dev=D["CKN"]), _C("c", x["cV1"], "VSS"),
                   _C("g", x["gE"], dev=D["DIS"]), _C("c", x["cA1"], "A")]
@@ -193,37 +207,38 @@ class CcdLayout(DominoLayout):
         x["drop"] = last_pin + pin_room
         cut_pad_off = self._pad_offset(D["CUTN0"], D["DIODE0"])
         x["gC0"] = x["drop"] + hw + r.M1_b + end + cut_pad_off
-        x["cSa"] = x["gC0"] - h
+        x["cSa"] = x["gC0"] - cg(D["CUTN0"])
         x["gD0"] = x["gC0"] + self._gg(D["CUTN0"], D["DIODE0"])
-        x["cA2"] = x["gD0"] + h
-        x["gD1"] = x["cA2"] + h
+        x["cA2"] = x["gD0"] + cg(D["DIODE0"], D["DIODE1"])
+        x["gD1"] = x["cA2"] + cg(D["DIODE1"], D["DIODE0"])
         x["gC1"] = x["gD1"] + self._gg(D["DIODE1"], D["CUTN1"])
         # The mirror's pad on C1 sits left of its line; the cut gate's pad on L2 right of its own: their
         # polys a Gat.b apart (adjacent levels overlap in x otherwise).
         m_off = self._end_offset(D["MIRROR0"])
-        x["gM"] = max(x["gC1"] + 2 * h, x["gC1"] + cut_pad_off + pc + r.Gat_b + pc + m_off)
-        x["cSb"] = (x["gC1"] + x["gM"]) // 2 // r.grid * r.grid
+        cut_cg, mirror_cg = cg(D["CUTN1"], D["MIRROR0"]), cg(D["MIRROR0"], D["CUTN1"])
+        x["gM"] = max(x["gC1"] + cut_cg + mirror_cg, x["gC1"] + cut_pad_off + pc + r.Gat_b + pc + m_off)
+        x["cSb"] = min(max((x["gC1"] + x["gM"]) // 2 // r.grid * r.grid, x["gC1"] + cut_cg), x["gM"] - mirror_cg)
         # The mirror's drain rises to L2 past the mirror pad's track end on C1.
-        x["cNm"] = max(x["gM"] + h, x["gM"] - m_off + end + r.M1_b + hw)
+        x["cNm"] = max(x["gM"] + cg(D["MIRROR0"]), x["gM"] - m_off + end + r.M1_b + hw)
         # PMOS of the second stage, KEEPA on the mirror's line.
         x["gKA"] = x["gM"]
-        x["cN"] = x["gKA"] - self._cg(self._region(D["PRE"], D["KEEPA"]), D["KEEPA"])
-        x["gP"] = x["cN"] - self._cg(self._region(D["PRE"], D["KEEPA"]), D["PRE"])
-        x["cV2"] = x["gP"] - h
+        x["cN"] = x["gKA"] - cg(D["KEEPA"], D["PRE"])
+        x["gP"] = x["cN"] - cg(D["PRE"], D["KEEPA"])
+        x["cV2"] = x["gP"] - cg(D["PRE"])
         if x["cV2"] - x["cXn"] < brk:
             raise ValueError(f"{c.name}: the second stage's PMOS reaches the legs")
         x["gKY"] = x["gKA"] + self._gg(D["KEEPA"], D["KEEPY"])
-        x["cV3"] = x["gKY"] + self._cg(self._region(D["KEEPY"], D["INVP"]), D["KEEPY"])
+        x["cV3"] = x["gKY"] + cg(D["KEEPY"], D["INVP"])
         # KEEPY's pad on C1: right of the mirror's drain by a Metal1 space.
         x["pKY"] = x["cNm"] + hw + r.M1_b + end
         # INVP/INVN: its pads on L1 and L2 sit left of the line; they clear KEEPY's pad (poly, adjacent
         # level) by Gat.b, and the NMOS strip of the inverter starts a strip break after the mirror's drain.
         i_off = self._end_offset(D["INVP"])
-        x["gI"] = max(x["cV3"] + self._cg(self._region(D["KEEPY"], D["INVP"]), D["INVP"]),
-                      x["cNm"] + brk + h,
+        x["gI"] = max(x["cV3"] + cg(D["INVP"], D["KEEPY"]),
+                      x["cNm"] + brk + cg(D["INVN"]),
                       x["pKY"] + pc + r.Gat_b + pc + i_off)
-        x["cSc"] = x["gI"] - h
-        x["cY"] = x["gI"] + h
+        x["cSc"] = x["gI"] - cg(D["INVN"])
+        x["cY"] = x["gI"] + max(cg(D["INVP"]), cg(D["INVN"]))
         W = x["cY"] + edge
         W = -(-W // t.site_w) * t.site_w
         self.width = W

@@ -23,7 +23,10 @@ GRID = {
     "cut_w": [500, 700],
     "mirror_fingers": [1, 2],
 }
-FIXED = {"cut": "n", "diode_fingers": 2, "leg_w": 300, "keeper_l": 130, "pre_w": 500}
+# The mirror and the output inverter's NMOS stay at the widths these points were first run at, because
+# the library's own sizes (the defaults) have since changed.
+PINNED = {"mirror_w": 500, "inv_n_w": 300}
+FIXED = {"cut": "n", "diode_fingers": 2, "leg_w": 300, "keeper_l": 130, "pre_w": 500, **PINNED}
 COMPARED = [
     {"cut": "none", "eval_w": 1000, "leg_w": 300, "diode_w": 1000, "diode_fingers": 1, "mirror_fingers": 2,
      "keeper_l": 130, "pre_w": 500},
@@ -36,6 +39,28 @@ COMPARED = [
 # predischarge DIS, and the clock inverter's PMOS that drives DIS's gate.
 BEST = {"eval_w": 500, "dis_w": 300, "diode_w": 500, "cut_w": 500, "mirror_fingers": 1}
 REFINE = [{"pre_w": 600}, {"pre_w": 700}, {"dis_w": 500}, {"clock_p_w": 700}, {"dis_w": 500, "clock_p_w": 700}]
+# STATIC: REFINE's choice (PRE 0.7 um) missed CLK to Y once the bench held the selected input asserted
+# through precharge, as a latched input is: 0.517 ns extracted at tt. The held leg and DIS pull X down in
+# precharge, so EVAL must recharge it first. These points, each a change to that cell, were run with the
+# held pass. The schematic carries no wiring on A, so it credits narrow legs with more speed than the
+# extracted cell shows, and the cell's sizes were chosen on extracted runs (doc/cells.md).
+REFINED = {**BEST, "pre_w": 700}
+NARROW = {"leg_w": 150, "diode_w": 200, "cut_w": 200, "mirror_w": 300, "pre_w": 500, "inv_n_w": 150}
+STATIC = [
+    {"inv_n_w": 150, "eval_w": 550},
+    {"inv_n_w": 150, "eval_w": 600},
+    {"inv_n_w": 150, "eval_w": 700},
+    {"cut_w": 200},
+    {"leg_w": 300, "diode_w": 400, "cut_w": 400, "mirror_w": 400, "pre_w": 500, "inv_n_w": 150, "eval_w": 600},
+    {"leg_w": 150, "diode_w": 300, "cut_w": 300, "inv_n_w": 150},
+    {"leg_w": 200, "diode_w": 250, "cut_w": 250, "mirror_w": 400, "pre_w": 500, "inv_n_w": 150},
+    {"leg_w": 150, "diode_w": 150, "cut_w": 150, "mirror_w": 250, "pre_w": 500, "inv_n_w": 150},
+    NARROW,
+    {**NARROW, "eval_w": 600},                      # the cell
+    {**NARROW, "eval_w": 600, "mirror_w": 350},
+    {**NARROW, "eval_w": 600, "pre_w": 700},
+    {**NARROW, "eval_w": 700},
+]
 KEEPER_W = 300        # each of the two keeper devices
 
 
@@ -51,12 +76,12 @@ def tree_bench():
         start = t0 + k * period
         edges += [f"{start * 1e9:g}n 0", f"{(start + 50e-12) * 1e9:g}n {{vdd}}",
                   f"{(start + period / 2) * 1e9:g}n {{vdd}}", f"{(start + period / 2 + 50e-12) * 1e9:g}n 0"]
-    lines = ["* kit OR16 tree: energy a cycle", "Vdd vdd 0 {vdd}"]
+    lines = ["* kit OR16 tree: energy a cycle", "Vdd vdd 0 {vdd}", "Vdl vdl 0 {vdd}"]
     inputs = [f"a{i}" for i in range(16)]
     for g in range(4):
         lines.append(f"Xnor{g} n{g} {' '.join(inputs[4 * g:4 * g + 4])} vdd 0 sg13g2_nor4_1")
     lines.append("Xnand y n0 n1 n2 n3 vdd 0 sg13g2_nand4_1")
-    lines += [f"Xload{k} load{k} y vdd 0 sg13g2_inv_1" for k in range(4)]
+    lines += [f"Xload{k} load{k} y vdl 0 sg13g2_inv_1" for k in range(4)]    # loads on their own supply
     lines.append(f"Va0 a0 0 pwl(0 0 {' '.join(edges)})")
     lines += [f"V{p} {p} 0 0" for p in inputs[1:]]
     mid = last + 25e-12
@@ -72,7 +97,7 @@ def tree_bench():
 
 def points():
     for z in COMPARED:
-        yield "ccd " + " ".join(f"{k}={v}" for k, v in z.items()), ccd.circuit(16, keeper_w=KEEPER_W, **z)
+        yield "ccd " + " ".join(f"{k}={v}" for k, v in z.items()), ccd.circuit(16, keeper_w=KEEPER_W, **PINNED, **z)
     keys = list(GRID)
     for values in itertools.product(*(GRID[k] for k in keys)):
         z = dict(zip(keys, values))
@@ -80,6 +105,10 @@ def points():
         yield label, ccd.circuit(16, keeper_w=KEEPER_W, **{**FIXED, **z})
     for change in REFINE:
         z = {**BEST, **change}
+        label = "ccd cut=n " + " ".join(f"{k}={v}" for k, v in z.items())
+        yield label, ccd.circuit(16, keeper_w=KEEPER_W, **{**FIXED, **z})
+    for change in STATIC:
+        z = {**REFINED, **change}
         label = "ccd cut=n " + " ".join(f"{k}={v}" for k, v in z.items())
         yield label, ccd.circuit(16, keeper_w=KEEPER_W, **{**FIXED, **z})
     # The footless OR16 at the library's SFLD sizes, with the DPD's estimate for a 16-leg N bus.

@@ -35,38 +35,84 @@ def wired(c, wires):
     return text.replace(".ends", "\n".join(caps) + "\n.ends")
 
 
-def energy_bench(c):
-    """The first input asserts with every rising CLK and returns to rest as CLK falls; the energy drawn
-    from VDD and by the CLK pin in the last cycle, and in an idle cycle after it."""
-    t0 = 1e-9
-    edges = []
-    for k in range(CYCLES + 1):
-        start = t0 + k * PERIOD
-        edges += [(start, 0), (start + 50e-12, 1), (start + PERIOD / 2, 1), (start + PERIOD / 2 + 50e-12, 0)]
-    last = t0 + (CYCLES - 1) * PERIOD
-    idle = last + PERIOD
+T0 = 1e-9          # energy bench: first rising CLK edge
+TEDGE = 50e-12
 
-    def pwl(pattern, high="{vdd}", low="0"):
-        return " ".join(f"{t * 1e9:g}n {high if on and pattern(t) else low}" for t, on in edges)
+
+def _ns(t):
+    return f"{t * 1e9:.6g}n"
+
+
+def energy_cycles():
+    """Where CLK starts rising in the last switching cycle and in the idle cycle after it."""
+    last = T0 + (CYCLES - 1) * PERIOD
+    return last, last + PERIOD
+
+
+def energy_head(c, what):
+    """Title, supplies and the cell on Y's four sg13g2_inv_1 loads. The loads sit on their own supply
+    (Vdl), so VDD carries the cell's energy alone."""
+    nets = {p: p.lower() for p in c.ports}
+    nets.update(VDD="vdd", VSS="0")
+    lines = [f"* {c.name}: {what}", "Vdd vdd 0 {vdd}", "Vdl vdl 0 {vdd}",
+             f"Xdut {' '.join(nets[p] for p in c.ports)} {c.name}"]
+    return lines + [f"Xload{k} load{k} y vdl 0 sg13g2_inv_1" for k in range(benches.LOADS)]
+
+
+def energy_drive(c):
+    """CLK at 200 MHz; the first input asserts with every rising CLK and returns to rest as CLK falls, for
+    CYCLES cycles, then rests through one idle cycle; the other inputs rest."""
+    _, idle = energy_cycles()
+    clk, data = [(0, False)], [(0, False)]
+    for k in range(CYCLES + 1):
+        start = T0 + k * PERIOD
+        for t, high in ((start, False), (start + TEDGE, True), (start + PERIOD / 2, True),
+                        (start + PERIOD / 2 + TEDGE, False)):
+            clk.append((t, high))
+            data.append((t, high and start < idle))
+
+    def pwl(points, on, off):
+        return "pwl(" + " ".join(f"{_ns(t)} {on if high else off}" for t, high in points) + ")"
 
     first = c.inputs[0]
     asserted, rest = ("0", "{vdd}") if c.active_low(first) else ("{vdd}", "0")
-    lines = benches._head(c, "energy a cycle")
-    lines.append(f"Vclk clk 0 pwl(0 0 {pwl(lambda t: True)})")
-    lines.append(f"V{first.lower()} {first.lower()} 0 pwl(0 {rest} {pwl(lambda t: t < idle, asserted, rest)})")
-    lines += [f"V{p.lower()} {p.lower()} 0 {'{vdd}' if c.active_low(p) else 0}" for p in c.inputs[1:]]
-    lines += [f".tran 5p {(idle + PERIOD) * 1e9:g}n", ".control", "run",
-              # A driver charges the CLK pin from its own supply and returns nothing when CLK falls, so
-              # the clock's energy is VDD times the charge drawn out of the clock source.
-              "let p_vdd = -v(vdd) * i(vdd)", "let i_clk = -i(vclk)", "let p_clk = v(vdd) * (i_clk + abs(i_clk)) / 2",
-              f"meas tran e_vdd integ p_vdd from={last * 1e9:g}n to={idle * 1e9:g}n",
-              f"meas tran e_clk integ p_clk from={last * 1e9:g}n to={idle * 1e9:g}n",
-              f"meas tran e_idle integ p_vdd from={idle * 1e9:g}n to={(idle + PERIOD) * 1e9:g}n",
-              f"meas tran e_idle_clk integ p_clk from={idle * 1e9:g}n to={(idle + PERIOD) * 1e9:g}n",
-              "let e_cycle_fj = (e_vdd + e_clk) * 1e15", "let e_idle_fj = (e_idle + e_idle_clk) * 1e15",
-              "let e_clk_fj = e_clk * 1e15",
-              'echo "e_cycle_fj = $&e_cycle_fj"', 'echo "e_clk_fj = $&e_clk_fj"', 'echo "e_idle_fj = $&e_idle_fj"',
-              ".endc", ".end", ""]
+    lines = [f"Vclk clk 0 {pwl(clk, '{vdd}', '0')}", f"V{first.lower()} {first.lower()} 0 {pwl(data, asserted, rest)}"]
+    return lines + [f"V{p.lower()} {p.lower()} 0 {'{vdd}' if c.active_low(p) else 0}" for p in c.inputs[1:]]
+
+
+def supply_energy(name, source, start, stop):
+    """fJ drawn from a DC supply source (named after its node) between two times."""
+    return [f"let p_{name} = -v({source}) * i({source})",
+            f"meas tran q_{name} integ p_{name} from={_ns(start)} to={_ns(stop)}", f"let {name} = q_{name} * 1e15"]
+
+
+def clk_energy(name, start, stop):
+    """fJ: VDD times the net charge the CLK source delivers between two times."""
+    return [f"meas tran q_{name} integ i(vclk) from={_ns(start)} to={_ns(stop)}",
+            f"let {name} = -q_{name} * v(vdd)[0] * 1e15"]
+
+
+def energy_measures(last, idle):
+    """The cell's own energy of the last switching cycle and of the idle cycle (VDD over the cycle, and the
+    CLK part), the CLK parts alone, and the load supply's energy in the switching cycle."""
+    # The CLK window runs between the PWL corners where CLK starts rising and starts falling. Both ends
+    # sit on flat parts of CLK, so the net charge does not depend on the time steps near the edges.
+    lines = [*supply_energy("e_vdd_fj", "vdd", last, idle), *clk_energy("e_clk_fj", last, last + PERIOD / 2),
+             *supply_energy("e_idle_vdd_fj", "vdd", idle, idle + PERIOD),
+             *clk_energy("e_idle_clk_fj", idle, idle + PERIOD / 2),
+             *supply_energy("e_loads_fj", "vdl", last, idle),
+             "let e_cycle_fj = e_vdd_fj + e_clk_fj", "let e_idle_fj = e_idle_vdd_fj + e_idle_clk_fj"]
+    return lines + [f'echo "{k} = $&{k}"' for k in ENERGY_KEYS]
+
+
+ENERGY_KEYS = ("e_cycle_fj", "e_clk_fj", "e_idle_fj", "e_idle_clk_fj", "e_loads_fj")
+
+
+def energy_bench(c):
+    """The cell's own energy in the last of CYCLES switching cycles and in an idle cycle after it."""
+    last, idle = energy_cycles()
+    lines = energy_head(c, "energy a cycle and an idle cycle") + energy_drive(c)
+    lines += [f".tran 5p {_ns(idle + PERIOD)}", ".control", "run", *energy_measures(last, idle), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -117,7 +163,11 @@ def evaluate(label, c, root, wires):
             if corner == "ss":
                 out["precharge_ss"] = max(figures.get("precharge_ns", [float("inf")]))
         elif kind == "noise":
-            out[f"noise_{corner}"] = min(figures["noise_v"])
+            # A search that ended at its bound gives a lower bound, shown as such.
+            levels = figures.get("noise_v", []) + figures.get("noise_v_bound", [])
+            out[f"noise_{corner}"] = min(levels)
+            if min(figures.get("noise_v", [float("inf")])) > out[f"noise_{corner}"]:
+                out[f"noise_{corner}_bound"] = True
         elif kind == "hold":
             out["hold_fs"] = min(figures["hold_margin_v"])
         else:
@@ -146,14 +196,17 @@ def table(results, name, wires, title, wire_f_on, reference=None):
     lines = [f"<!-- Generated by ifdyn/studies/{name}.py: do not edit. -->", "", f"# {title}", "",
              f"Run: `python -m ifdyn.studies.{name}`. Schematic with {wires[0]:g} fF on N and {wires[1]:g} fF on "
              f"{wire_f_on}; CLK to Y of the first input (ns) at tt, ss 125 C and ss -40 C, precharge at ss "
-             "(ns), DC input noise (V), keeper hold margin at fs (V), energy of an evaluate cycle (VDD and CLK), "
-             "the CLK source's part of it, and of an idle cycle at 200 MHz (fJ). \"none\": Y did not rise within "
-             "10 ns.", ""]
+             "(ns), DC input noise (V, \"at least\" where the search ended at its bound), keeper hold margin at fs (V), "
+             "and the cell's own energy of an evaluate cycle, the CLK source's part of it, and of an idle cycle at "
+             "200 MHz (fJ). The own energy is VDD's plus VDD times the net charge of the CLK source from the start "
+             "of its rise to the start of its fall; the loads sit on their own supply. \"none\": Y did not rise "
+             "within 10 ns.", ""]
     if ref:
         lines += [ref, ""]
     lines += ["| point | " + " | ".join(cols) + " | meets |", "|" + "---|" * (len(cols) + 2)]
     for label, r in results:
-        cells = [f"{r[k]:.3f}" if k in r and r[k] != float("inf") else "none" for k in cols]
+        cells = [("at least " if r.get(f"{k}_bound") else "") + f"{r[k]:.3f}" if k in r and r[k] != float("inf")
+                 else "none" for k in cols]
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {'yes' if meets(r) else 'no'} |")
     return "\n".join(lines) + "\n"
 

@@ -16,7 +16,7 @@ Figures below come from the runs named in reports/bench.md (extracted netlists, 
 | ifdyn_sfld_or8_1 | tt 1.2 V 25 C (0.13 ns), ss 1.08 V at -40 C and 125 C (0.20 ns) | |
 | ifdyn_sfld_or16_1 | tt 1.2 V 25 C (0.15 ns), ss 1.08 V at -40 C and 125 C (0.25 ns) | |
 | ifdyn_dfd_or8_1 | tt 1.2 V from about 0 C up (0.53 ns at 0 C, 0.46 ns at 25 C); ss 1.08 V from about 115 C up (0.97 ns at 115 C, 0.90 ns at 125 C) | ss 1.08 V below about 115 C: 1.02 ns at 110 C, 3.1 ns at 25 C, 6.3 ns at 0 C, no evaluation within 10 ns at -20 C and -40 C; tt at -40 C (0.71 ns) |
-| ifdyn_ccd_or16_1 | tt 1.2 V 25 C (0.48 ns), ss 1.08 V at -40 C (0.81 ns) and 125 C (0.77 ns) | |
+| ifdyn_ccd_or16_1 | tt 1.2 V 25 C (0.46 ns), ss 1.08 V at -40 C (0.77 ns) and 125 C (0.80 ns), each with the input held through precharge, the slower case | |
 | ifdyn_dpd_or16_1 | tt 1.2 V at 125 C (0.46 ns) | tt below about 110 C: 0.54 ns at 85 C, 0.74 ns at 25 C, 0.86 ns at 0 C, 1.16 ns at -40 C; ss 1.08 V at every temperature: 1.48 ns at 125 C, 2.19 ns at 85 C, no evaluation within 10 ns at 0 C and -40 C |
 
 The ss -40 C row of the DFD and both CLK-to-Y rows of the DPD stand in signoff/pending
@@ -117,24 +117,24 @@ gated by Y). N, the precharge, the keeper and the output inverter are shared.
 The sweep is `python -m ifdyn.studies.dpd_sizing` (schematic, kit models, Y on four sg13g2_inv_1, 4 fF
 of wiring on N and 0.8 fF on each foot node). Its table is reports/dpd_sizing.md, with the benches of
 the library (A0 only for CLK to Y) and an energy bench (200 MHz, A0 asserting every cycle). The energy
-is what VDD supplies plus VDD times the charge the CLK pin draws, which is what a clock driver would
-take from its own supply. tests/test_dpd_sizing.py checks it against a hand figure: adding 100 fF to N
-adds 147.1 fJ a cycle, against C VDD^2 = 144 fJ.
+is the cell's own: what VDD supplies plus VDD times the net charge the CLK source delivers from the start
+of its rise to the start of its fall, with the four loads on their own supply. tests/test_dpd_sizing.py
+checks it against a hand figure (100 fF added to N is charged once a cycle, C VDD^2 = 144 fJ).
 
 No point of either grid meets 0.5 ns at tt or 1.0 ns at ss. Six mirror fingers and 0.73 um inverter
 fingers give the fastest CLK to Y that the layout can draw, and with six mirror fingers only the two
 0.73 um precharge fingers meet the precharge limit. That point was chosen (0.751 ns at tt, 1.51 ns at
-ss 125 C, 98.6 fJ a cycle on the schematic). Four mirror fingers would save 4 % of the energy and 4 um
+ss 125 C, 77.6 fJ a cycle on the schematic). Four mirror fingers would save 6 % of the energy and 4 um
 of width, at 0.84 ns.
 
 The same sweep runs the one-foot DFD OR16 at the library's DFD sizes: 0.578 ns at tt, 1.15 ns at ss
-125 C, 79.5 fJ a cycle. With one input asserting, only its own partition's mirror pulls N down, while N
+125 C, 61.0 fJ a cycle. With one input asserting, only its own partition's mirror pulls N down, while N
 carries the drains of all sixteen legs and of every partition's mirror. Partitioning the diode foot
 therefore costs speed and energy in SG13G2 at 1.2 V rather than saving them, and the DPD OR16 misses
 CLK to Y at tt and at ss. Both rows stand in signoff/pending with their figures.
 
 Extracted (reports/bench.md): CLK to Y 0.738 ns at tt and 1.48 ns at ss 125 C; precharge 0.200 ns at
-ss; DC input noise 0.598 V or more at tt and 0.538 V at ss; keeper hold margin 0.589 V at fs.
+ss; DC input noise 0.724 V at tt and 0.633 V at ss; keeper hold margin 0.589 V at fs.
 
 
 ## ifdyn_ccd_or16_1
@@ -159,38 +159,109 @@ for the rest of evaluation. Two cuts were built and swept (`cut` in ifdyn/circui
   evaluation, so the cut only turns off; and as N falls the diode lets go of A, so the mirror pulls N
   harder.
 
-| schematic, reports/ccd_sizing.md | no cut | Y-gated cut | N-gated cut, PRE 0.5 um | the cell: N-gated, PRE 0.7 um |
+| schematic, reports/ccd_sizing.md | no cut | Y-gated cut | N-gated cut, PRE 0.5 um | N-gated cut, PRE 0.7 um |
 |---|---|---|---|---|
-| CLK to Y, tt / ss 125 C / ss -40 C (ns) | 0.342 / 0.556 / 0.603 | 0.464 / 0.753 / 0.795 | 0.433 / 0.684 / 0.701 | 0.438 / 0.693 / 0.709 |
-| precharge at ss (ns) | 0.137 | 0.130 | 0.227 | 0.184 |
+| CLK to Y, tt / ss 125 C / ss -40 C (ns) | 0.389 / 0.631 / 0.677 | 0.488 / 0.787 / 0.847 | 0.506 / 0.799 / 0.817 | 0.511 / 0.807 / 0.824 |
+| precharge at ss (ns) | 0.147 | 0.130 | 0.237 | 0.190 |
 | DC input noise, tt / ss (V) | 0.445 / 0.401 | 0.459 / 0.411 | 0.466 / 0.413 | 0.466 / 0.413 |
-| energy of an evaluate cycle, VDD and CLK pin (fJ) | 171.3 | 76.7 | 77.0 | 79.4 |
-| energy of an idle cycle (fJ) | 7.9 | 12.3 | 6.8 | 7.3 |
+| energy of an evaluate cycle, VDD and CLK pin (fJ) | 158.0 | 63.0 | 63.9 | 66.3 |
+| energy of an idle cycle (fJ) | 7.5 | 11.9 | 6.3 | 6.7 |
 
-The two cuts cost the same energy a cycle; the N-gated one is faster, halves the idle cycle's energy
-(with the Y-gated cut, X drains through the leg once CUT is off and is recharged in the next cycle) and
-needs no Y in the first stage, which is what lets the layout keep the first stage beside the legs. The
-N-gated cut moves A to VDD, so the next precharge must first discharge A through DIS before MIRROR lets
-go of N: its precharge is the slower.
+CLK to Y is the worst of the input asserting with CLK and the input held through precharge, and the
+energy is the cell's own (the loads on their own supply). The two cuts cost about the same energy a
+cycle. The N-gated one halves the idle cycle's energy (with the Y-gated cut, X drains through the leg
+once CUT is off and is recharged in the next cycle) and needs no Y in the first stage, which is what
+lets the layout keep the first stage beside the legs. With the input asserting on CLK's ramp it was
+also the faster (0.433 against 0.464 ns at tt in the first run of the sweep); with the input held, the
+Y-gated cut is (0.488 against 0.506 ns). The N-gated cut moves A to VDD, so the next precharge must
+first discharge A through DIS before MIRROR lets go of N: its precharge is the slower.
 
 ### Sizing
 
 The grid (EVAL 0.5 or 0.7 um, DIS 0.3 or 0.5 um, each diode finger 0.4 or 0.5 um, each cut finger 0.5
-or 0.7 um, one or two mirror fingers; legs 0.3 um, keeper 0.3/0.13 um each, PRE 0.5 um) has eight points
-that meet every limit on the schematic, all with 0.5 um diode fingers and one mirror finger. The least
-energy among them (EVAL 0.5 um, DIS 0.3 um, cuts 0.5 um: 77.0 fJ) was drawn first. Extracted, it
-missed the precharge limit: 0.2565 ns at ss against 0.25 ns, where the schematic gave 0.227 ns. Of the
-changes to the precharge path swept next (PRE 0.6 or 0.7 um, DIS 0.5 um, the clock inverter's PMOS 0.7
-um, DIS and that PMOS together), PRE 0.7 um gained most (0.184 ns on the schematic) for 2.4 fJ; the
-extracted cell gives 0.208 ns. The DC noise at ss (0.413 V against 0.40 V) is the limit that binds the
-diode: every point with 0.4 um fingers fails it (0.365 to 0.399 V). Unlike the diode-footed cells the CCD evaluates at ss -40 C, because its
-slow path is one PMOS leg and one NMOS diode in separate stages.
+or 0.7 um, one or two mirror fingers; legs 0.3 um, keeper 0.3/0.13 um each, PRE 0.5 um) was first run
+with the input asserting on CLK's ramp only. Eight points then met every limit, and the least energy
+among them (EVAL 0.5 um, DIS 0.3 um, cuts 0.5 um) was drawn first. Extracted, it missed the precharge
+limit (0.2565 ns at ss against 0.25 ns, where the schematic gave 0.227 ns), and of the changes to the
+precharge path swept next (the REFINE points: PRE 0.6 or 0.7 um, DIS 0.5 um, the clock inverter's PMOS
+0.7 um, DIS and that PMOS together), PRE 0.7 um gained most. The extracted cell then gave 0.208 ns.
 
-The CLK pin's part of the energy is checked against a hand figure in tests/test_ccd.py: the oxide
-capacitance over W L plus both overlaps of PRE, CKP and CKN, times VDD^2, is 6.72 fJ, and the schematic
-bench gives 4.55 fJ; the test allows a factor of 1.5, and this is 1.48. The hand figure is the larger
-because a gate's capacitance is below its oxide capacitance for part of the swing, so it bounds the
-figure from above and a wider clock PMOS would take the test past its factor.
+With the held pass added, only two grid points meet every limit (EVAL 0.7 um, 0.460 and 0.470 ns at
+tt), and none of the REFINE points do. With 0.3 um legs the DC noise at ss is the limit that binds the
+diode: every grid point with 0.4 um fingers fails it (0.365 to 0.399 V). Unlike the diode-footed cells
+the CCD evaluates at ss -40 C, because its slow path is one PMOS leg and one NMOS diode in separate
+stages. The sizes were then chosen again for held inputs (next section).
+
+### Held inputs
+
+A latched input may assert while CLK is low and stay asserted through the evaluation and the precharge
+that follow. The CLK bench of ifdyn/benches.py therefore runs a second pass on the CCD, in which the
+selected input is asserted from the start and held through both evaluations and the precharge between
+them. In precharge the held leg joins X to A, and DIS pulls X down to 0.21 to 0.50 V, so EVAL must
+recharge X before the leg can lift A. At the sizes above the extracted cell took 0.517 ns at tt against
+the limit of 0.5 ns.
+
+A wider EVAL and a high-skew output inverter (INVN 0.15 um) reach 0.456 ns on the schematic, but the
+CLK line over EVAL stops it at 0.7 um, and the noise at ss falls to 0.409 V. Load is the larger lever.
+The two cut gates are most of the gate load on N, and the diode fingers, MIRROR and the sixteen leg
+drains load A. Narrow legs also pass less current at the noise level, so the diode fingers, the cuts
+and MIRROR can be narrowed together at about the same diode to mirror ratio. The lighter N then
+precharges in time with a 0.5 um PRE.
+
+| device | sweep sizes (um) | the cell (um) |
+|---|---|---|
+| LEG0..LEG15 | 0.3 | 0.15 |
+| EVAL | 0.5 | 0.6 |
+| DIODE0, DIODE1, CUTN0, CUTN1, each | 0.5 | 0.2 |
+| MIRROR0 | 0.5 | 0.3 |
+| PRE | 0.7 | 0.5 |
+| INVN | 0.3 | 0.15 |
+
+DIS (0.3 um), the keeper (0.3/0.13 um each), INVP (0.84 um) and the clock inverter are unchanged.
+
+The schematic overstates what narrow devices gain. It has no wiring on A, which carries 4.1 fF in the
+extracted cell, and it takes each device's drain and source areas from its width, while the layout's
+contact columns stay at least 0.3 um tall. The narrow sizes with EVAL 0.5 um give 0.396 ns on the
+schematic and 0.483 ns extracted. The candidates were therefore compared on extracted cells. Their
+schematic figures are the STATIC points of ifdyn/studies/ccd_sizing.py.
+
+| extracted ("narrow": the cell's sizes, EVAL as given) | CLK to Y held, tt (ns) | asserting, tt (ns) | held, ss 125 C / -40 C (ns) | precharge, ss (ns) | DC noise, tt / ss (V) | energy a cycle (fJ) |
+|---|---|---|---|---|---|---|
+| sweep sizes, PRE 0.7 um | 0.517 | 0.481 | 0.827 / 0.861 | 0.208 | 0.466 / 0.413 | 75.0 |
+| narrow, EVAL 0.5 um | 0.483 | 0.456 | 0.826 / 0.806 | 0.206 | 0.457 / 0.422 | 63.6 |
+| narrow, EVAL 0.6 um (the cell) | 0.464 | 0.441 | 0.795 / 0.773 | 0.208 | 0.452 / 0.420 | 64.0 |
+| narrow, EVAL 0.7 um | 0.451 | 0.431 | 0.774 / 0.750 | 0.210 | 0.452 / 0.420 | 64.5 |
+| narrow, EVAL 0.6 um, MIRROR 0.35 um | 0.449 | 0.426 | 0.765 / 0.747 | 0.214 | 0.448 / 0.413 | 64.2 |
+| narrow, EVAL 0.6 um, PRE 0.7 um | 0.468 | 0.445 | 0.803 / 0.779 | 0.167 | 0.452 / 0.420 | 66.0 |
+| narrow, legs 0.2 um, diode and cut 0.25 um, MIRROR 0.4 um, EVAL 0.5 um | 0.485 | 0.455 | 0.800 / 0.827 | 0.222 | 0.455 / 0.407 | 65.3 |
+| narrow, diode and cut 0.15 um, MIRROR 0.25 um, EVAL 0.5 um | 0.515 | 0.487 | 0.873 / 0.849 | 0.195 | 0.476 / 0.437 | 63.7 |
+
+CLK to Y is the worst of the sixteen inputs and of both evaluations, and the energy is that of the
+energy bench in ifdyn/studies/schematic.py (VDD and the CLK source's net charge, loads on their own
+supply) on the extracted netlist. EVAL 0.5 um draws the least energy but leaves 17 ps at tt, about
+twice what the wider leg pitch of the DRC-clean layout alone cost (8 ps). EVAL 0.6 um leaves 36 ps for
+0.4 fJ a cycle, and the cell uses it. A 0.35 um MIRROR is faster still but takes the noise at ss back to
+0.413 V, and PRE 0.7 um costs 2 fJ to speed up a precharge that already has 42 ps of room. Legs of
+0.2 um lose noise margin, and with every diode and cut finger at 0.15 um the weak MIRROR misses the
+limit.
+
+The cell's extracted figures come from build/benches/ifdyn_ccd_or16_1_clk.sp, _noise.sp and _hold.sp
+(ifdyn/benches.py) on build/extracted/ifdyn_ccd_or16_1.spice from `signoff extract`, with Y on four
+extracted sg13g2_inv_1, in the work tree of issue 16. Each CLK-to-Y pair gives the first evaluation and
+the one after a 2 ns precharge, the worst of the sixteen inputs.
+
+| corner | CLK to Y, asserting with CLK (ns) | CLK to Y, held (ns) | precharge (ns) | DC noise (V) | keeper hold margin (V) |
+|---|---|---|---|---|---|
+| tt 1.2 V 25 C | 0.435 / 0.441 | 0.464 / 0.460 | 0.140 | 0.452 | |
+| ss 1.08 V 125 C | 0.750 / 0.761 | 0.795 / 0.788 | 0.208 | 0.420 | |
+| ss 1.08 V -40 C | 0.735 / 0.738 | 0.773 / 0.762 | 0.194 | 0.510 | |
+| fs 1.32 V 125 C | | | | | 0.644 |
+
+The CLK pin's part of the energy is compared with a hand figure in tests/test_ccd.py: the oxide
+capacitance over W L plus both overlaps of PRE, CKP and CKN, times VDD^2. At the cell's sizes it is
+5.81 fJ, and the schematic bench gives 3.63 fJ, a factor of 1.60 where the test allows 1.5, so the test
+lists it as a known miss. The hand figure is the larger because a gate's capacitance is below its oxide
+capacitance for part of the swing, so it bounds the figure from above.
 
 ### Layout
 
@@ -199,17 +270,23 @@ inverter with EVAL and DIS, whose gates share poly lines across both bands; the 
 the NWell band, with the X bus under the VDD rail, the A bus below the band, and each input pin running
 down from its gate's pad; and the second stage. A is carried from the legs to the second stage on
 Metal1 levels between the bands, N and Y on others, and CLK reaches PRE over one poly line above the
-PMOS band, which every device under it (at most 0.7 um wide) clears by Gat.b. The cell is 13.92 um wide,
-30 devices. `make pinaccess` finds an access point for every pin at every placement phase.
+PMOS band, which every device under it (at most 0.7 um wide) clears by Gat.b. A contact column beside a
+gate narrower than its diffusion stands off by the notch distance (Gat.d to the gate's poly end), which
+sets the pitch of the 0.15 um legs and widened the cell from 13.92 to 14.88 um (30 devices). A cut and
+its diode finger share an uncontacted diffusion, so the generator requires them to be equally wide.
+`make pinaccess` finds an access point for every pin at every placement phase.
 
 ### Against the footless OR16 and the kit's tree
 
-Extracted, at tt (reports/bench.md, `make energy`): the CCD draws 84.5 fJ a cycle, 1.55 times the kit's
-tree of four sg13g2_nor4_1 into sg13g2_nand4_1 (54.4 fJ) and 1.38 times the footless OR16 (61.4 fJ),
-at 5.3 times the tree's delay, and leaks 0.39 times the tree's power in evaluation hold. The schematic
-sweep put the CCD at 1.28 times the tree; the extracted cell carries its wiring, and the tree's own
-extracted energy is lower than its schematic figure (54.4 against 62.2 fJ). The domino paper's ranking
+Extracted, at tt (reports/ccd_energy.md, `make energy`): the CCD's own energy a cycle, its VDD and its
+CLK pin with the four loads on their own supply, is 60.2 fJ, 1.50 times the kit's tree of four
+sg13g2_nor4_1 into sg13g2_nand4_1 (40.1 fJ) and 1.24 times the footless OR16 (48.7 fJ), at 4.9 times the
+tree's delay. It leaks 0.20 nW in evaluation hold (DC operating point), 0.22 times the tree. The
+held-input sizes cut its energy a cycle by 11 fJ (64.0 against 75.0 fJ on the bench of the table above).
+The schematic sweep (reports/ccd_sizing.md) puts the chosen point at 1.08 times the tree. The extracted
+cell carries its own wiring (15.2 fF in signoff's pex figure), and the tree's extracted energy is lower
+than its schematic figure (40.1 against 47.8 fJ). The domino paper's ranking
 of the CCD as the lowest-power wide OR does not hold here: at 1.2 V in SG13G2 the diode must hold A
-low while all sixteen legs are partly on at the 0.40 V noise level at ss, which takes 1 um of diode
-(and A's swing to VDD charges its gates), and the cell needs its own clock inverter. Its place in the library is the static input: a latched signal
-may change while CLK is low, which no footless cell allows.
+low while all sixteen legs are partly on at the 0.40 V noise level at ss, A swings to VDD once the cut
+opens, and the cell needs its own clock inverter. Its place in the library is the static input: a
+latched signal may change while CLK is low, which no footless cell allows.

@@ -2,12 +2,33 @@
 
 # Energy and hold leakage against the kit's OR16 tree
 
-Run: `python -m ifdyn.studies.energy` on the netlists of `signoff extract signoff/ifdyn.toml` (the library cells, sg13g2_nor4_1, sg13g2_nand4_1, sg13g2_inv_1), tt 1.2 V 25 C, 200 MHz, 50 ps edges, Y on four extracted sg13g2_inv_1. A domino cell's first input asserts with each rising CLK; the tree's A0 rises and falls once a cycle. Energy a cycle: from VDD and the CLK source (VDD times the charge it delivers). Idle cycle: CLK only. Hold leakage: mean VDD power over the last 20 ns of 40 ns with CLK high and the inputs at rest (the tree: inputs low). The delay is CLK to Y for a domino cell and A0 to Y for the tree.
+We compare the CCD and SFLD OR16 cells with the kit's OR16 tree (four sg13g2_nor4_1 into sg13g2_nand4_1) on the netlists that `signoff extract signoff/ifdyn.toml` writes, at tt (1.2 V, 25 C), 200 MHz and 50 ps edges. Y drives four extracted sg13g2_inv_1, which sit on their own supply. A domino cell's first input asserts with each rising CLK and returns to rest as CLK falls. The tree's A0 rises at the start of each cycle and falls at its middle. The third cycle is measured, and one idle cycle (CLK only) follows it.
 
-| design | input or CLK to Y (ns) | from VDD (fJ) | CLK pin (fJ) | a cycle, both (fJ) | idle cycle (fJ) | hold leakage (nW) | energy / tree | delay / tree | leakage / tree |
-|---|---|---|---|---|---|---|---|---|---|
-| ifdyn_ccd_or16_1 | 0.481 | 78.36 | 6.12 | 84.48 | 10.18 | 0.419 | 1.55 | 5.35 | 0.39 |
-| ifdyn_sfld_or16_1 | 0.152 | 58.12 | 3.23 | 61.36 | 2.40 | 0.396 | 1.13 | 1.70 | 0.37 |
-| kit tree (4 sg13g2_nor4_1, sg13g2_nand4_1) | 0.090 | 54.39 | 0.00 | 54.39 | 0.01 | 1.064 | 1.00 | 1.00 | 1.00 |
+- The own energy of a cycle is the cell's VDD energy over the cycle plus VDD times the net charge the CLK source delivers from the PWL corner where CLK starts rising to the corner where it starts falling.
+- The energy with four loads adds the load supply's energy over the same cycle.
+- Hold leakage is the VDD power at the DC operating point with CLK high and the inputs at rest (the tree's inputs low). N is started high and must be above 0.9 VDD at the solution.
+- The delay runs from CLK (a domino cell) or A0 (the tree) at 50 % to Y at 50 %.
+- The ratios to the tree are taken on the own energy.
 
-Check against a hand figure: 10 fF more on the CCD's Y added 16.14 fJ to its cycle; C VDD^2 = 14.40 fJ.
+| design | CLK or A0 to Y (ns) | VDD (fJ) | CLK (fJ) | own energy (fJ) | with four loads (fJ) | idle cycle, own (fJ) | idle CLK part (fJ) | hold leakage (nW) | own energy / tree | delay / tree | leakage / tree |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ifdyn_ccd_or16_1 | 0.441 | 54.46 | 5.75 | 60.21 | 74.21 | 9.88 | 5.56 | 0.204 | 1.50 | 4.91 | 0.22 |
+| ifdyn_sfld_or16_1 | 0.152 | 45.60 | 3.08 | 48.68 | 61.21 | 2.22 | 2.22 | 0.246 | 1.21 | 1.70 | 0.27 |
+| kit tree (4 sg13g2_nor4_1, sg13g2_nand4_1) | 0.090 | 40.14 | 0.00 | 40.14 | 54.39 | 0.00 | 0.00 | 0.914 | 1.00 | 1.00 | 1.00 |
+
+## CLK pin
+
+In an idle cycle the CLK part must lie within 20 % of the CLK pin capacitance in lib/ifdyn_tt.lib times VDD squared.
+
+| cell | idle CLK part (fJ) | Liberty CLK capacitance (fF) | C VDD^2 (fJ) | ratio |
+|---|---|---|---|---|
+| ifdyn_ccd_or16_1 | 5.56 | 3.87 | 5.57 | 1.00 |
+| ifdyn_sfld_or16_1 | 2.22 | 1.54 | 2.22 | 1.00 |
+
+## Hand check
+
+10 fF more on the CCD's Y added 14.54 fJ to its own energy a cycle, against C VDD^2 = 14.40 fJ (limit: a factor of 1.5).
+
+## Run
+
+Made by `python -m ifdyn.studies.energy --out build/studies/ccd_energy.md`, the study step of `make energy`, at commit 40a0936 with changes in the work tree.

@@ -2,49 +2,62 @@
 
 # CCD OR16 sizing sweep
 
-Run: `python -m ifdyn.studies.ccd_sizing`. Schematic with 1 fF on N and 3 fF on the legs' common node X; CLK to Y of the first input (ns) at tt, ss 125 C and ss -40 C, precharge at ss (ns), DC input noise (V), keeper hold margin at fs (V), energy of an evaluate cycle (VDD and CLK), the CLK source's part of it, and of an idle cycle at 200 MHz (fJ). "none": Y did not rise within 10 ns.
+Run: `python -m ifdyn.studies.ccd_sizing`. Schematic with 1 fF on N and 3 fF on the legs' common node X; CLK to Y of the first input (ns) at tt, ss 125 C and ss -40 C, precharge at ss (ns), DC input noise (V, "at least" where the search ended at its bound), keeper hold margin at fs (V), and the cell's own energy of an evaluate cycle, the CLK source's part of it, and of an idle cycle at 200 MHz (fJ). The own energy is VDD's plus VDD times the net charge of the CLK source from the start of its rise to the start of its fall; the loads sit on their own supply. "none": Y did not rise within 10 ns.
 
-Reference, kit tree at tt: input to Y 0.102 ns, 62.154 fJ a cycle, 0.006 fJ an idle cycle. e_cycle_x is a point's evaluate-cycle energy over the reference's.
+Reference, kit tree at tt: input to Y 0.102 ns, 47.791 fJ a cycle, 0.005 fJ an idle cycle. e_cycle_x is a point's evaluate-cycle energy over the reference's.
 
 | point | clk_tt | clk_ss | clk_ss_cold | precharge_ss | noise_tt | noise_ss | hold_fs | e_cycle_fj | e_clk_fj | e_idle_fj | e_cycle_x | meets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ccd cut=none eval_w=1000 leg_w=300 diode_w=1000 diode_fingers=1 mirror_fingers=2 keeper_l=130 pre_w=500 | 0.342 | 0.556 | 0.603 | 0.137 | 0.445 | 0.401 | 0.646 | 171.283 | 3.984 | 7.941 | 2.756 | yes |
-| ccd cut=y cut_w=1000 eval_w=1000 leg_w=300 diode_w=1000 diode_fingers=1 mirror_fingers=2 keeper_l=130 pre_w=500 | 0.464 | 0.753 | 0.795 | 0.130 | 0.459 | 0.411 | 0.646 | 76.668 | 3.937 | 12.342 | 1.234 | yes |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=1 | 0.406 | 0.641 | 0.659 | 0.227 | 0.450 | 0.397 | 0.646 | 75.716 | 3.984 | 6.780 | 1.218 | no |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=2 | 0.353 | 0.561 | 0.590 | 0.262 | 0.417 | 0.367 | 0.646 | 78.016 | 3.981 | 6.782 | 1.255 | no |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=1 | 0.442 | 0.696 | 0.714 | 0.243 | 0.452 | 0.399 | 0.646 | 78.745 | 3.965 | 6.781 | 1.267 | no |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=2 | 0.372 | 0.591 | 0.621 | 0.279 | 0.422 | 0.369 | 0.646 | 80.390 | 3.972 | 6.783 | 1.293 | no |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 | 0.433 | 0.684 | 0.701 | 0.227 | 0.466 | 0.413 | 0.646 | 77.033 | 3.979 | 6.780 | 1.239 | yes |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=2 | 0.369 | 0.589 | 0.618 | 0.263 | 0.431 | 0.382 | 0.646 | 78.925 | 3.978 | 6.782 | 1.270 | no |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=1 | 0.478 | 0.752 | 0.767 | 0.244 | 0.471 | 0.418 | 0.646 | 80.441 | 3.958 | 6.781 | 1.294 | yes |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=2 | 0.393 | 0.626 | 0.655 | 0.280 | 0.436 | 0.386 | 0.646 | 81.510 | 3.969 | 6.783 | 1.311 | no |
-| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=1 | 0.417 | 0.659 | 0.678 | 0.216 | 0.450 | 0.397 | 0.646 | 76.232 | 3.890 | 7.165 | 1.227 | no |
-| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=2 | 0.363 | 0.579 | 0.609 | 0.246 | 0.417 | 0.367 | 0.646 | 78.145 | 3.907 | 7.169 | 1.257 | no |
-| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=1 | 0.454 | 0.714 | 0.733 | 0.233 | 0.452 | 0.399 | 0.646 | 79.296 | 3.892 | 7.166 | 1.276 | no |
-| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=2 | 0.383 | 0.609 | 0.640 | 0.263 | 0.422 | 0.369 | 0.646 | 80.533 | 3.895 | 7.170 | 1.296 | no |
-| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 | 0.444 | 0.703 | 0.720 | 0.217 | 0.466 | 0.413 | 0.646 | 77.539 | 3.890 | 7.166 | 1.248 | yes |
-| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=2 | 0.380 | 0.607 | 0.637 | 0.246 | 0.431 | 0.382 | 0.646 | 79.028 | 3.902 | 7.170 | 1.271 | no |
-| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=1 | 0.489 | 0.771 | 0.787 | 0.234 | 0.471 | 0.418 | 0.646 | 80.967 | 3.885 | 7.167 | 1.303 | yes |
-| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=2 | 0.404 | 0.644 | 0.675 | 0.264 | 0.436 | 0.386 | 0.646 | 81.611 | 3.892 | 7.171 | 1.313 | no |
-| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=1 | 0.379 | 0.597 | 0.612 | 0.232 | 0.445 | 0.392 | 0.646 | 76.401 | 3.875 | 7.106 | 1.229 | no |
-| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=2 | 0.330 | 0.524 | 0.549 | 0.267 | 0.415 | 0.365 | 0.646 | 78.781 | 3.891 | 7.108 | 1.268 | no |
-| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=1 | 0.412 | 0.647 | 0.662 | 0.248 | 0.448 | 0.397 | 0.646 | 79.412 | 3.872 | 7.106 | 1.278 | no |
-| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=2 | 0.348 | 0.551 | 0.577 | 0.284 | 0.417 | 0.367 | 0.646 | 81.164 | 3.881 | 7.109 | 1.306 | no |
-| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 | 0.402 | 0.635 | 0.649 | 0.232 | 0.459 | 0.409 | 0.646 | 77.663 | 3.873 | 7.106 | 1.250 | yes |
-| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=2 | 0.345 | 0.549 | 0.574 | 0.268 | 0.427 | 0.380 | 0.646 | 79.668 | 3.887 | 7.109 | 1.282 | no |
-| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=1 | 0.443 | 0.697 | 0.710 | 0.249 | 0.462 | 0.411 | 0.646 | 81.049 | 3.870 | 7.107 | 1.304 | yes |
-| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=2 | 0.367 | 0.582 | 0.608 | 0.285 | 0.431 | 0.382 | 0.646 | 82.242 | 3.880 | 7.109 | 1.323 | no |
-| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=1 | 0.389 | 0.614 | 0.630 | 0.221 | 0.445 | 0.392 | 0.646 | 77.035 | 3.906 | 7.659 | 1.239 | no |
-| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=2 | 0.340 | 0.541 | 0.567 | 0.251 | 0.415 | 0.365 | 0.646 | 78.992 | 3.912 | 7.663 | 1.271 | no |
-| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=1 | 0.422 | 0.664 | 0.680 | 0.238 | 0.448 | 0.397 | 0.646 | 80.055 | 3.896 | 7.660 | 1.288 | no |
-| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=2 | 0.358 | 0.568 | 0.595 | 0.268 | 0.417 | 0.367 | 0.646 | 81.392 | 3.908 | 7.663 | 1.310 | no |
-| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 | 0.412 | 0.652 | 0.667 | 0.221 | 0.459 | 0.409 | 0.646 | 78.272 | 3.901 | 7.660 | 1.259 | yes |
-| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=2 | 0.355 | 0.566 | 0.592 | 0.251 | 0.427 | 0.380 | 0.646 | 79.849 | 3.907 | 7.663 | 1.285 | no |
-| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=1 | 0.453 | 0.714 | 0.727 | 0.238 | 0.462 | 0.411 | 0.646 | 81.663 | 3.889 | 7.660 | 1.314 | yes |
-| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=2 | 0.377 | 0.599 | 0.625 | 0.268 | 0.431 | 0.382 | 0.646 | 82.444 | 3.906 | 7.664 | 1.326 | no |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 pre_w=600 | 0.435 | 0.689 | 0.705 | 0.203 | 0.466 | 0.413 | 0.646 | 78.261 | 4.273 | 7.022 | 1.259 | yes |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 pre_w=700 | 0.438 | 0.693 | 0.709 | 0.184 | 0.466 | 0.413 | 0.646 | 79.432 | 4.564 | 7.262 | 1.278 | yes |
-| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 | 0.444 | 0.703 | 0.720 | 0.217 | 0.466 | 0.413 | 0.646 | 77.539 | 3.890 | 7.166 | 1.248 | yes |
-| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 clock_p_w=700 | 0.434 | 0.687 | 0.704 | 0.219 | 0.466 | 0.413 | 0.646 | 77.211 | 4.473 | 7.566 | 1.242 | yes |
-| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 clock_p_w=700 | 0.446 | 0.706 | 0.724 | 0.207 | 0.466 | 0.413 | 0.646 | 77.863 | 4.582 | 8.208 | 1.253 | yes |
-| sfld or16 (library SFLD sizes) | 0.184 | 0.299 | 0.297 | 0.218 | 0.513 | 0.479 | 0.682 | 69.541 | 2.492 | 2.064 | 1.119 | yes |
+| ccd cut=none eval_w=1000 leg_w=300 diode_w=1000 diode_fingers=1 mirror_fingers=2 keeper_l=130 pre_w=500 | 0.389 | 0.631 | 0.677 | 0.147 | 0.445 | 0.401 | 0.646 | 158.046 | 3.627 | 7.487 | 3.307 | yes |
+| ccd cut=y cut_w=1000 eval_w=1000 leg_w=300 diode_w=1000 diode_fingers=1 mirror_fingers=2 keeper_l=130 pre_w=500 | 0.488 | 0.787 | 0.847 | 0.130 | 0.459 | 0.411 | 0.646 | 63.008 | 3.628 | 11.897 | 1.318 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=1 | 0.480 | 0.755 | 0.775 | 0.236 | 0.450 | 0.397 | 0.646 | 62.603 | 3.626 | 6.313 | 1.310 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=2 | 0.427 | 0.677 | 0.707 | 0.279 | 0.417 | 0.367 | 0.646 | 64.915 | 3.626 | 6.314 | 1.358 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=1 | 0.516 | 0.810 | 0.829 | 0.253 | 0.452 | 0.399 | 0.646 | 65.600 | 3.626 | 6.313 | 1.373 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=2 | 0.447 | 0.706 | 0.738 | 0.297 | 0.422 | 0.369 | 0.646 | 67.273 | 3.626 | 6.315 | 1.408 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 | 0.506 | 0.799 | 0.817 | 0.237 | 0.466 | 0.413 | 0.646 | 63.925 | 3.626 | 6.313 | 1.338 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=2 | 0.444 | 0.705 | 0.735 | 0.281 | 0.431 | 0.382 | 0.646 | 65.831 | 3.626 | 6.315 | 1.377 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=1 | 0.551 | 0.866 | 0.883 | 0.254 | 0.471 | 0.418 | 0.646 | 67.304 | 3.626 | 6.314 | 1.408 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=2 | 0.468 | 0.741 | 0.772 | 0.298 | 0.436 | 0.386 | 0.646 | 68.386 | 3.626 | 6.315 | 1.431 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=1 | 0.491 | 0.774 | 0.795 | 0.220 | 0.450 | 0.397 | 0.646 | 63.221 | 3.627 | 6.826 | 1.323 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=2 | 0.438 | 0.695 | 0.726 | 0.252 | 0.417 | 0.367 | 0.646 | 65.124 | 3.627 | 6.828 | 1.363 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=1 | 0.527 | 0.829 | 0.849 | 0.236 | 0.452 | 0.399 | 0.646 | 66.225 | 3.627 | 6.826 | 1.386 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=2 | 0.458 | 0.725 | 0.757 | 0.269 | 0.422 | 0.369 | 0.646 | 67.492 | 3.627 | 6.828 | 1.412 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 | 0.518 | 0.818 | 0.836 | 0.220 | 0.466 | 0.413 | 0.646 | 64.523 | 3.627 | 6.827 | 1.350 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=2 | 0.455 | 0.723 | 0.755 | 0.253 | 0.431 | 0.382 | 0.646 | 66.012 | 3.627 | 6.829 | 1.381 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=1 | 0.563 | 0.885 | 0.902 | 0.237 | 0.471 | 0.418 | 0.646 | 67.906 | 3.627 | 6.827 | 1.421 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=2 | 0.479 | 0.760 | 0.792 | 0.270 | 0.436 | 0.386 | 0.646 | 68.573 | 3.627 | 6.829 | 1.435 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=1 | 0.437 | 0.688 | 0.702 | 0.242 | 0.445 | 0.392 | 0.646 | 63.401 | 3.627 | 6.778 | 1.327 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=500 mirror_fingers=2 | 0.389 | 0.616 | 0.640 | 0.287 | 0.415 | 0.365 | 0.646 | 65.779 | 3.627 | 6.779 | 1.376 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=1 | 0.470 | 0.737 | 0.752 | 0.260 | 0.448 | 0.397 | 0.646 | 66.379 | 3.627 | 6.778 | 1.389 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=400 cut_w=700 mirror_fingers=2 | 0.407 | 0.643 | 0.668 | 0.304 | 0.417 | 0.367 | 0.646 | 68.137 | 3.627 | 6.779 | 1.426 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 | 0.460 | 0.725 | 0.739 | 0.243 | 0.459 | 0.409 | 0.646 | 64.670 | 3.627 | 6.778 | 1.353 | yes |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=2 | 0.404 | 0.640 | 0.665 | 0.288 | 0.427 | 0.380 | 0.646 | 66.671 | 3.627 | 6.779 | 1.395 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=1 | 0.500 | 0.787 | 0.799 | 0.261 | 0.462 | 0.411 | 0.646 | 68.016 | 3.627 | 6.778 | 1.423 | no |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=700 mirror_fingers=2 | 0.425 | 0.673 | 0.699 | 0.305 | 0.431 | 0.382 | 0.646 | 69.218 | 3.627 | 6.779 | 1.448 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=1 | 0.447 | 0.705 | 0.720 | 0.225 | 0.445 | 0.392 | 0.646 | 64.009 | 3.627 | 7.278 | 1.339 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=500 mirror_fingers=2 | 0.399 | 0.633 | 0.658 | 0.258 | 0.415 | 0.365 | 0.646 | 65.979 | 3.627 | 7.280 | 1.381 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=1 | 0.480 | 0.754 | 0.770 | 0.242 | 0.448 | 0.397 | 0.646 | 66.993 | 3.627 | 7.279 | 1.402 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=400 cut_w=700 mirror_fingers=2 | 0.417 | 0.660 | 0.686 | 0.275 | 0.417 | 0.367 | 0.646 | 68.344 | 3.627 | 7.281 | 1.430 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 | 0.470 | 0.743 | 0.757 | 0.226 | 0.459 | 0.409 | 0.646 | 65.256 | 3.627 | 7.279 | 1.365 | yes |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=2 | 0.414 | 0.657 | 0.683 | 0.259 | 0.427 | 0.380 | 0.646 | 66.842 | 3.627 | 7.281 | 1.399 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=1 | 0.510 | 0.804 | 0.817 | 0.243 | 0.462 | 0.411 | 0.646 | 68.605 | 3.627 | 7.279 | 1.436 | no |
+| ccd cut=n eval_w=700 dis_w=500 diode_w=500 cut_w=700 mirror_fingers=2 | 0.435 | 0.690 | 0.716 | 0.276 | 0.431 | 0.382 | 0.646 | 69.394 | 3.627 | 7.281 | 1.452 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 pre_w=600 | 0.509 | 0.803 | 0.820 | 0.209 | 0.466 | 0.413 | 0.646 | 65.160 | 3.895 | 6.521 | 1.363 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 pre_w=700 | 0.511 | 0.807 | 0.824 | 0.190 | 0.466 | 0.413 | 0.646 | 66.324 | 4.165 | 6.728 | 1.388 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 | 0.518 | 0.818 | 0.836 | 0.220 | 0.466 | 0.413 | 0.646 | 64.523 | 3.627 | 6.827 | 1.350 | no |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 clock_p_w=700 | 0.509 | 0.803 | 0.820 | 0.228 | 0.466 | 0.413 | 0.646 | 64.146 | 4.164 | 7.115 | 1.342 | no |
+| ccd cut=n eval_w=500 dis_w=500 diode_w=500 cut_w=500 mirror_fingers=1 clock_p_w=700 | 0.520 | 0.822 | 0.840 | 0.211 | 0.466 | 0.413 | 0.646 | 64.694 | 4.165 | 7.629 | 1.354 | no |
+| ccd cut=n eval_w=550 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 pre_w=700 inv_n_w=150 | 0.487 | 0.769 | 0.786 | 0.188 | 0.464 | 0.411 | 0.643 | 65.555 | 4.165 | 6.846 | 1.372 | yes |
+| ccd cut=n eval_w=600 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 pre_w=700 inv_n_w=150 | 0.475 | 0.750 | 0.766 | 0.189 | 0.462 | 0.409 | 0.643 | 65.774 | 4.166 | 6.963 | 1.376 | yes |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=500 cut_w=500 mirror_fingers=1 pre_w=700 inv_n_w=150 | 0.456 | 0.720 | 0.734 | 0.192 | 0.459 | 0.409 | 0.643 | 66.221 | 4.166 | 7.193 | 1.386 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=500 cut_w=200 mirror_fingers=1 pre_w=700 | 0.443 | 0.702 | 0.722 | 0.172 | 0.455 | 0.403 | 0.646 | 61.199 | 4.164 | 6.728 | 1.281 | yes |
+| ccd cut=n eval_w=600 dis_w=300 diode_w=400 cut_w=400 mirror_fingers=1 pre_w=500 leg_w=300 mirror_w=400 inv_n_w=150 | 0.453 | 0.719 | 0.733 | 0.210 | 0.455 | 0.403 | 0.643 | 60.231 | 3.627 | 6.548 | 1.260 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=300 cut_w=300 mirror_fingers=1 pre_w=700 leg_w=150 inv_n_w=150 | 0.394 | 0.652 | 0.627 | 0.160 | 0.448 | 0.418 | 0.643 | 56.447 | 4.164 | 6.767 | 1.181 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=250 cut_w=250 mirror_fingers=1 pre_w=500 leg_w=200 mirror_w=400 inv_n_w=150 | 0.420 | 0.677 | 0.684 | 0.184 | 0.455 | 0.407 | 0.643 | 53.787 | 3.626 | 6.341 | 1.125 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=150 cut_w=150 mirror_fingers=1 pre_w=500 leg_w=150 mirror_w=250 inv_n_w=150 | 0.415 | 0.681 | 0.647 | 0.151 | 0.476 | 0.435 | 0.644 | 50.914 | 3.625 | 6.350 | 1.065 | yes |
+| ccd cut=n eval_w=500 dis_w=300 diode_w=200 cut_w=200 mirror_fingers=1 pre_w=500 leg_w=150 mirror_w=300 inv_n_w=150 | 0.396 | 0.655 | 0.625 | 0.163 | 0.455 | 0.422 | 0.644 | 51.218 | 3.625 | 6.351 | 1.072 | yes |
+| ccd cut=n eval_w=600 dis_w=300 diode_w=200 cut_w=200 mirror_fingers=1 pre_w=500 leg_w=150 mirror_w=300 inv_n_w=150 | 0.380 | 0.629 | 0.598 | 0.166 | 0.452 | 0.420 | 0.644 | 51.600 | 3.626 | 6.578 | 1.080 | yes |
+| ccd cut=n eval_w=600 dis_w=300 diode_w=200 cut_w=200 mirror_fingers=1 pre_w=500 leg_w=150 mirror_w=350 inv_n_w=150 | 0.369 | 0.608 | 0.582 | 0.172 | 0.448 | 0.413 | 0.644 | 51.882 | 3.626 | 6.578 | 1.086 | yes |
+| ccd cut=n eval_w=600 dis_w=300 diode_w=200 cut_w=200 mirror_fingers=1 pre_w=700 leg_w=150 mirror_w=300 inv_n_w=150 | 0.384 | 0.637 | 0.605 | 0.133 | 0.452 | 0.420 | 0.644 | 53.265 | 4.165 | 6.992 | 1.115 | yes |
+| ccd cut=n eval_w=700 dis_w=300 diode_w=200 cut_w=200 mirror_fingers=1 pre_w=500 leg_w=150 mirror_w=300 inv_n_w=150 | 0.368 | 0.611 | 0.580 | 0.168 | 0.452 | 0.420 | 0.644 | 51.982 | 3.627 | 6.800 | 1.088 | yes |
+| sfld or16 (library SFLD sizes) | 0.184 | 0.299 | 0.297 | 0.218 | 0.513 | 0.479 | 0.682 | 57.345 | 2.241 | 1.723 | 1.200 | yes |

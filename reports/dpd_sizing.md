@@ -6,52 +6,52 @@ Run: `python -m ifdyn.studies.dpd_sizing`. Schematic with 4 fF on N and 0.8 fF o
 
 | point | clk_tt | clk_ss | clk_ss_cold | precharge_ss | noise_tt | noise_ss | hold_fs | e_cycle_fj | e_clk_fj | e_idle_fj | meets |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=500 keeper_l=1000 | 0.885 | 1.813 | none | 0.475 | 0.598 | 0.538 | 0.610 | 88.733 | 1.396 | 1.227 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=500 keeper_l=1500 | 0.873 | 1.770 | none | 0.475 | 0.598 | 0.538 | 0.607 | 88.892 | 1.396 | 1.227 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=700 keeper_l=1000 | 0.893 | 1.830 | none | 0.346 | 0.598 | 0.538 | 0.610 | 89.545 | 1.978 | 1.722 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=700 keeper_l=1500 | 0.881 | 1.787 | none | 0.346 | 0.598 | 0.538 | 0.607 | 89.693 | 1.979 | 1.722 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=500 keeper_l=1000 | 0.842 | 1.729 | none | 0.484 | 0.598 | 0.538 | 0.594 | 88.319 | 1.395 | 1.227 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=500 keeper_l=1500 | 0.831 | 1.689 | none | 0.484 | 0.598 | 0.538 | 0.590 | 88.539 | 1.396 | 1.227 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=700 keeper_l=1000 | 0.850 | 1.746 | none | 0.352 | 0.598 | 0.538 | 0.594 | 89.122 | 1.978 | 1.722 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=700 keeper_l=1500 | 0.839 | 1.705 | none | 0.352 | 0.598 | 0.538 | 0.590 | 89.331 | 1.978 | 1.722 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=500 keeper_l=1000 | 0.808 | 1.639 | none | 0.560 | 0.598 | 0.538 | 0.607 | 92.852 | 1.392 | 1.229 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=500 keeper_l=1500 | 0.804 | 1.619 | none | 0.560 | 0.598 | 0.538 | 0.601 | 93.213 | 1.393 | 1.229 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=700 keeper_l=1000 | 0.814 | 1.651 | none | 0.407 | 0.598 | 0.538 | 0.607 | 93.613 | 1.975 | 1.725 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=700 keeper_l=1500 | 0.810 | 1.632 | none | 0.407 | 0.598 | 0.538 | 0.601 | 93.966 | 1.975 | 1.725 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=500 keeper_l=1000 | 0.768 | 1.563 | none | 0.569 | 0.598 | 0.538 | 0.590 | 92.424 | 1.392 | 1.229 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=500 keeper_l=1500 | 0.764 | 1.544 | none | 0.569 | 0.598 | 0.538 | 0.585 | 92.831 | 1.392 | 1.229 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=700 keeper_l=1000 | 0.774 | 1.575 | none | 0.413 | 0.598 | 0.538 | 0.590 | 93.170 | 1.974 | 1.725 | no |
-| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=700 keeper_l=1500 | 0.770 | 1.556 | none | 0.413 | 0.598 | 0.538 | 0.585 | 93.569 | 1.974 | 1.725 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=500 keeper_l=1000 | 0.848 | 1.713 | none | 0.509 | 0.598 | 0.538 | 0.610 | 90.723 | 1.395 | 1.228 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=500 keeper_l=1500 | 0.840 | 1.682 | none | 0.509 | 0.598 | 0.538 | 0.605 | 90.957 | 1.395 | 1.228 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=700 keeper_l=1000 | 0.855 | 1.728 | none | 0.371 | 0.598 | 0.538 | 0.610 | 91.495 | 1.978 | 1.723 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=700 keeper_l=1500 | 0.847 | 1.697 | none | 0.371 | 0.598 | 0.538 | 0.605 | 91.719 | 1.978 | 1.724 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=500 keeper_l=1000 | 0.804 | 1.629 | none | 0.518 | 0.598 | 0.538 | 0.593 | 90.264 | 1.395 | 1.228 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=500 keeper_l=1500 | 0.796 | 1.599 | none | 0.518 | 0.598 | 0.538 | 0.589 | 90.561 | 1.395 | 1.228 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=700 keeper_l=1000 | 0.811 | 1.643 | none | 0.377 | 0.598 | 0.538 | 0.593 | 91.025 | 1.977 | 1.724 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=700 keeper_l=1500 | 0.803 | 1.613 | none | 0.377 | 0.598 | 0.538 | 0.589 | 91.312 | 1.977 | 1.724 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=500 keeper_l=1000 | 0.767 | 1.536 | none | 0.595 | 0.598 | 0.538 | 0.606 | 94.820 | 1.392 | 1.229 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=500 keeper_l=1500 | 0.766 | 1.523 | none | 0.595 | 0.598 | 0.538 | 0.599 | 95.247 | 1.392 | 1.230 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=700 keeper_l=1000 | 0.772 | 1.546 | none | 0.432 | 0.598 | 0.538 | 0.606 | 95.539 | 1.975 | 1.726 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=700 keeper_l=1500 | 0.771 | 1.534 | none | 0.432 | 0.598 | 0.538 | 0.599 | 95.960 | 1.975 | 1.726 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=500 keeper_l=1000 | 0.727 | 1.459 | none | 0.604 | 0.598 | 0.538 | 0.589 | 94.359 | 1.392 | 1.230 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=500 keeper_l=1500 | 0.725 | 1.446 | none | 0.604 | 0.598 | 0.538 | 0.583 | 94.834 | 1.392 | 1.230 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=700 keeper_l=1000 | 0.732 | 1.469 | none | 0.438 | 0.598 | 0.538 | 0.589 | 95.062 | 1.974 | 1.726 | no |
-| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=700 keeper_l=1500 | 0.730 | 1.457 | none | 0.438 | 0.598 | 0.538 | 0.583 | 95.530 | 1.974 | 1.726 | no |
-| dpd pre_fingers=2 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=600 | 0.913 | 1.871 | none | 0.213 | 0.598 | 0.538 | 0.610 | 91.913 | 3.411 | 2.922 | no |
-| dpd pre_fingers=2 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=730 | 0.922 | 1.892 | none | 0.180 | 0.598 | 0.538 | 0.610 | 93.186 | 4.170 | 3.556 | no |
-| dpd pre_fingers=2 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=600 | 0.869 | 1.787 | none | 0.216 | 0.598 | 0.538 | 0.594 | 91.492 | 3.411 | 2.923 | no |
-| dpd pre_fingers=2 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=730 | 0.879 | 1.807 | none | 0.183 | 0.598 | 0.538 | 0.594 | 92.771 | 4.170 | 3.557 | no |
-| dpd pre_fingers=2 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=600 | 0.829 | 1.682 | none | 0.248 | 0.598 | 0.538 | 0.607 | 95.931 | 3.408 | 2.928 | no |
-| dpd pre_fingers=2 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=730 | 0.836 | 1.697 | none | 0.209 | 0.598 | 0.538 | 0.607 | 97.194 | 4.169 | 3.564 | no |
-| dpd pre_fingers=2 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=600 | 0.788 | 1.605 | none | 0.251 | 0.598 | 0.538 | 0.590 | 95.482 | 3.408 | 2.929 | no |
-| dpd pre_fingers=2 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=730 | 0.796 | 1.620 | none | 0.212 | 0.598 | 0.538 | 0.590 | 96.749 | 4.168 | 3.564 | no |
-| dpd pre_fingers=2 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=600 | 0.873 | 1.765 | none | 0.227 | 0.598 | 0.538 | 0.610 | 93.824 | 3.412 | 2.925 | no |
-| dpd pre_fingers=2 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=730 | 0.881 | 1.783 | none | 0.192 | 0.598 | 0.538 | 0.610 | 95.090 | 4.172 | 3.560 | no |
-| dpd pre_fingers=2 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=600 | 0.828 | 1.679 | none | 0.230 | 0.598 | 0.538 | 0.593 | 93.354 | 3.412 | 2.926 | no |
-| dpd pre_fingers=2 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=730 | 0.837 | 1.697 | none | 0.194 | 0.598 | 0.538 | 0.593 | 94.625 | 4.172 | 3.561 | no |
-| dpd pre_fingers=2 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=600 | 0.785 | 1.573 | none | 0.262 | 0.598 | 0.538 | 0.606 | 97.815 | 3.410 | 2.931 | no |
-| dpd pre_fingers=2 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=730 | 0.792 | 1.587 | none | 0.221 | 0.598 | 0.538 | 0.606 | 99.072 | 4.171 | 3.567 | no |
-| dpd pre_fingers=2 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=600 | 0.745 | 1.496 | none | 0.266 | 0.598 | 0.538 | 0.589 | 97.331 | 3.410 | 2.931 | no |
-| dpd pre_fingers=2 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=730 | 0.751 | 1.509 | none | 0.223 | 0.598 | 0.538 | 0.589 | 98.591 | 4.171 | 3.567 | no |
-| dfd or16 (library DFD sizes, one foot) | 0.578 | 1.147 | none | 0.317 | 0.598 | 0.538 | 0.592 | 79.461 | 2.001 | 1.720 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=500 keeper_l=1000 | 0.885 | 1.813 | none | 0.475 | 0.661 | 0.622 | 0.610 | 65.280 | 1.322 | 1.017 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=500 keeper_l=1500 | 0.873 | 1.770 | none | 0.475 | 0.661 | 0.622 | 0.607 | 65.237 | 1.322 | 1.017 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=700 keeper_l=1000 | 0.893 | 1.830 | none | 0.346 | 0.724 | 0.673 | 0.610 | 66.264 | 1.862 | 1.432 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=700 keeper_l=1500 | 0.881 | 1.787 | none | 0.346 | 0.724 | 0.643 | 0.607 | 66.217 | 1.862 | 1.431 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=500 keeper_l=1000 | 0.842 | 1.729 | none | 0.484 | 0.659 | 0.620 | 0.594 | 66.287 | 1.322 | 1.018 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=500 keeper_l=1500 | 0.831 | 1.689 | none | 0.484 | 0.659 | 0.620 | 0.590 | 66.304 | 1.322 | 1.017 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=700 keeper_l=1000 | 0.850 | 1.746 | none | 0.352 | 0.722 | 0.671 | 0.594 | 67.271 | 1.862 | 1.432 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=700 keeper_l=1500 | 0.839 | 1.705 | none | 0.352 | 0.722 | 0.641 | 0.590 | 67.285 | 1.862 | 1.431 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=500 keeper_l=1000 | 0.808 | 1.639 | none | 0.560 | 0.661 | 0.622 | 0.607 | 69.966 | 1.322 | 1.018 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=500 keeper_l=1500 | 0.804 | 1.619 | none | 0.560 | 0.661 | 0.622 | 0.601 | 70.088 | 1.322 | 1.017 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=700 keeper_l=1000 | 0.814 | 1.651 | none | 0.407 | 0.724 | 0.648 | 0.607 | 70.961 | 1.862 | 1.433 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=700 keeper_l=1500 | 0.810 | 1.632 | none | 0.407 | 0.710 | 0.622 | 0.601 | 71.081 | 1.862 | 1.431 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=500 keeper_l=1000 | 0.768 | 1.563 | none | 0.569 | 0.659 | 0.620 | 0.590 | 70.967 | 1.322 | 1.018 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=500 keeper_l=1500 | 0.764 | 1.544 | none | 0.569 | 0.659 | 0.620 | 0.585 | 71.142 | 1.322 | 1.017 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=700 keeper_l=1000 | 0.774 | 1.575 | none | 0.413 | 0.722 | 0.645 | 0.590 | 71.959 | 1.862 | 1.433 | no |
+| dpd pre_fingers=1 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=700 keeper_l=1500 | 0.770 | 1.556 | none | 0.413 | 0.708 | 0.620 | 0.585 | 72.133 | 1.862 | 1.431 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=500 keeper_l=1000 | 0.848 | 1.713 | none | 0.509 | 0.640 | 0.599 | 0.610 | 67.271 | 1.322 | 1.018 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=500 keeper_l=1500 | 0.840 | 1.682 | none | 0.509 | 0.640 | 0.599 | 0.605 | 67.297 | 1.322 | 1.017 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=700 keeper_l=1000 | 0.855 | 1.728 | none | 0.371 | 0.701 | 0.660 | 0.610 | 68.248 | 1.862 | 1.432 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=700 keeper_l=1500 | 0.847 | 1.697 | none | 0.371 | 0.701 | 0.631 | 0.605 | 68.272 | 1.862 | 1.431 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=500 keeper_l=1000 | 0.804 | 1.629 | none | 0.518 | 0.637 | 0.597 | 0.593 | 68.263 | 1.322 | 1.018 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=500 keeper_l=1500 | 0.796 | 1.599 | none | 0.518 | 0.637 | 0.597 | 0.589 | 68.350 | 1.322 | 1.017 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=700 keeper_l=1000 | 0.811 | 1.643 | none | 0.377 | 0.698 | 0.656 | 0.593 | 69.239 | 1.862 | 1.433 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=700 keeper_l=1500 | 0.803 | 1.613 | none | 0.377 | 0.698 | 0.626 | 0.589 | 69.324 | 1.862 | 1.431 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=500 keeper_l=1000 | 0.767 | 1.536 | none | 0.595 | 0.640 | 0.599 | 0.606 | 71.952 | 1.322 | 1.018 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=500 keeper_l=1500 | 0.766 | 1.523 | none | 0.595 | 0.640 | 0.599 | 0.599 | 72.138 | 1.322 | 1.018 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=700 keeper_l=1000 | 0.772 | 1.546 | none | 0.432 | 0.701 | 0.635 | 0.606 | 72.939 | 1.862 | 1.433 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=700 keeper_l=1500 | 0.771 | 1.534 | none | 0.432 | 0.701 | 0.610 | 0.599 | 73.123 | 1.862 | 1.432 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=500 keeper_l=1000 | 0.727 | 1.459 | none | 0.604 | 0.637 | 0.597 | 0.589 | 72.942 | 1.322 | 1.018 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=500 keeper_l=1500 | 0.725 | 1.446 | none | 0.604 | 0.637 | 0.597 | 0.583 | 73.181 | 1.322 | 1.018 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=700 keeper_l=1000 | 0.732 | 1.469 | none | 0.438 | 0.698 | 0.631 | 0.589 | 73.925 | 1.862 | 1.433 | no |
+| dpd pre_fingers=1 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=700 keeper_l=1500 | 0.730 | 1.457 | none | 0.438 | 0.698 | 0.605 | 0.583 | 74.163 | 1.862 | 1.432 | no |
+| dpd pre_fingers=2 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=600 | 0.913 | 1.871 | none | 0.213 | 0.764 | 0.673 | 0.610 | 68.647 | 3.182 | 2.444 | no |
+| dpd pre_fingers=2 leg_w=400 mirror_fingers=4 inv_p_w=600 pre_w=730 | 0.922 | 1.892 | none | 0.180 | 0.764 | 0.673 | 0.610 | 69.860 | 3.883 | 2.981 | no |
+| dpd pre_fingers=2 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=600 | 0.869 | 1.787 | none | 0.216 | 0.762 | 0.671 | 0.594 | 69.670 | 3.182 | 2.444 | no |
+| dpd pre_fingers=2 leg_w=400 mirror_fingers=4 inv_p_w=730 pre_w=730 | 0.879 | 1.807 | none | 0.183 | 0.762 | 0.671 | 0.594 | 70.891 | 3.883 | 2.981 | no |
+| dpd pre_fingers=2 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=600 | 0.829 | 1.682 | none | 0.248 | 0.738 | 0.648 | 0.607 | 73.365 | 3.182 | 2.444 | no |
+| dpd pre_fingers=2 leg_w=400 mirror_fingers=6 inv_p_w=600 pre_w=730 | 0.836 | 1.697 | none | 0.209 | 0.738 | 0.648 | 0.607 | 74.583 | 3.883 | 2.981 | no |
+| dpd pre_fingers=2 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=600 | 0.788 | 1.605 | none | 0.251 | 0.736 | 0.645 | 0.590 | 74.372 | 3.182 | 2.444 | no |
+| dpd pre_fingers=2 leg_w=400 mirror_fingers=6 inv_p_w=730 pre_w=730 | 0.796 | 1.620 | none | 0.212 | 0.736 | 0.645 | 0.590 | 75.598 | 3.883 | 2.981 | no |
+| dpd pre_fingers=2 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=600 | 0.873 | 1.765 | none | 0.227 | 0.755 | 0.660 | 0.610 | 70.627 | 3.182 | 2.444 | no |
+| dpd pre_fingers=2 leg_w=500 mirror_fingers=4 inv_p_w=600 pre_w=730 | 0.881 | 1.783 | none | 0.192 | 0.755 | 0.660 | 0.610 | 71.840 | 3.883 | 2.981 | no |
+| dpd pre_fingers=2 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=600 | 0.828 | 1.679 | none | 0.230 | 0.752 | 0.656 | 0.593 | 71.632 | 3.182 | 2.444 | no |
+| dpd pre_fingers=2 leg_w=500 mirror_fingers=4 inv_p_w=730 pre_w=730 | 0.837 | 1.697 | none | 0.194 | 0.752 | 0.658 | 0.593 | 72.853 | 3.883 | 2.981 | no |
+| dpd pre_fingers=2 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=600 | 0.785 | 1.573 | none | 0.262 | 0.727 | 0.635 | 0.606 | 75.338 | 3.183 | 2.444 | no |
+| dpd pre_fingers=2 leg_w=500 mirror_fingers=6 inv_p_w=600 pre_w=730 | 0.792 | 1.587 | none | 0.221 | 0.727 | 0.635 | 0.606 | 76.557 | 3.883 | 2.981 | no |
+| dpd pre_fingers=2 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=600 | 0.745 | 1.496 | none | 0.266 | 0.724 | 0.633 | 0.589 | 76.332 | 3.183 | 2.444 | no |
+| dpd pre_fingers=2 leg_w=500 mirror_fingers=6 inv_p_w=730 pre_w=730 | 0.751 | 1.509 | none | 0.223 | 0.724 | 0.633 | 0.589 | 77.558 | 3.884 | 2.981 | no |
+| dfd or16 (library DFD sizes, one foot) | 0.578 | 1.147 | none | 0.317 | 0.766 | 0.669 | 0.592 | 60.980 | 1.862 | 1.432 | no |

@@ -45,10 +45,10 @@ slowest legal side state, and tests/test_states.py reads the vectors and checks 
 
 The states the vectors leave out are timed by the characteriser's second table and by the cell-limit
 bench. For the footless cells, releasing every input with CLK is slower than releasing one (SFLD OR8 at
-tt, 18.6 ps and 5 fF: 99.7 ps against 92.7 ps in a probe of the extracted cell). At the CCD's earlier sizes its fall took 187.5 ps with
-every input released, against 175 ps with every input held and 165 ps with one released. Its rise with
-an input held through precharge is slower than with the input asserting on CLK's ramp, because EVAL
-must first recharge X.
+tt, 18.6 ps and 5 fF: 99.7 ps against 92.7 ps in a probe of the extracted cell). At the CCD's earlier
+sizes its fall took 187.5 ps with every input released, against 175 ps with every input held and 165 ps
+with one released. Its rise with an input held through precharge is slower than with the input asserting
+on CLK's ramp, because EVAL must first recharge X.
 
 Two choices came from earlier comparisons. A first version asserted the input 0.85 ns after CLK rose; the
 DFD OR8's A-to-Y table at ss was then 6.7 % slower than signoff's, because its foot had not settled.

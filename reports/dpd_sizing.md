@@ -2,7 +2,7 @@
 
 # DPD OR16 sizing sweep
 
-Run: `python -m ifdyn.studies.dpd_sizing`. Schematic with 4 fF on N and 0.8 fF on each foot node; CLK to Y of the first input (ns) at tt, ss 125 C and ss -40 C, precharge at ss (ns), DC input noise (V), keeper hold margin at fs (V), energy of an evaluate cycle (VDD and CLK), the CLK source's part of it, and of an idle cycle at 200 MHz (fJ). "none": Y did not rise within 10 ns.
+Run: `python -m ifdyn.studies.dpd_sizing`. Schematic with 4 fF on N and 0.8 fF on each foot node; CLK to Y of the first input (ns) at tt, ss 125 C and ss -40 C, precharge at ss (ns), DC input noise (V, "at least" where the search ended at its bound), keeper hold margin at fs (V), and the cell's own energy of an evaluate cycle, the CLK source's part of it, and of an idle cycle at 200 MHz (fJ). The own energy is VDD's plus VDD times the net charge of the CLK source from the start of its rise to the start of its fall; the loads sit on their own supply. "none": Y did not rise within 10 ns.
 
 | point | clk_tt | clk_ss | clk_ss_cold | precharge_ss | noise_tt | noise_ss | hold_fs | e_cycle_fj | e_clk_fj | e_idle_fj | meets |
 |---|---|---|---|---|---|---|---|---|---|---|---|

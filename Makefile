@@ -9,7 +9,7 @@ VENV_PY := $(VENV)/bin/python
 REQUIREMENTS := tests/requirements.txt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds spice cdl verilog lib lef benches views drawn signoff study energy pinaccess test pytest update clean
+.PHONY: all gds spice cdl verilog lib lef benches views drawn signoff study energy pinaccess pinsweep test pytest update clean
 all: views lib drawn
 
 gds:
@@ -51,6 +51,11 @@ energy: views
 	signoff extract $(CONFIG) $(ENERGY_CELLS)
 	$(PY) -m ifdyn.studies.energy --out build/studies/ccd_energy.md
 
+# The CLK bench over every pin at tt against the bench's own pins (the first and last of each leg class).
+pinsweep: views
+	signoff extract $(CONFIG) $(CELLS) sg13g2_inv_1
+	$(PY) -m ifdyn.pinsweep --jobs $$(nproc) $(CELLS)
+
 # Study rows and corners outside the library's sign-off (fs keeper hold).
 study: views
 	signoff run $(STUDY)
@@ -69,10 +74,14 @@ $(VENV)/installed: $(REQUIREMENTS)
 pytest: $(VENV)/installed
 	$(VENV_PY) -m pytest -q tests
 
-# Both verdicts decide; signoff/pending is printed either way.
+# Both verdicts decide; signoff/pending is printed either way. Steps run in the specification's order:
+# the central cells (pytest, views, Liberty, pin access, the library's sign-off, the pin sweep), then the
+# block and the sequential cells once they are built, then the rest (study rows, energy study), so that an
+# overrun shows on the landing that causes it.
 test: pytest views lib
 	@status=0; $(MAKE) --no-print-directory -j$$(nproc) pinaccess || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pinsweep || status=$$?; \
 	signoff run $(STUDY) || status=$$?; \
 	$(MAKE) --no-print-directory energy || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -8,7 +8,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .char.states import static_inputs
+from .char.states import classes, static_inputs
 from .circuits import by_name
 
 GEN = "ifdyn/benches.py"
@@ -51,11 +51,25 @@ def _inverter(c):
     return lines + ["Vrep rep_n 0 0"]
 
 
-def clk_bench(c):
+def ends(c):
+    """Indices of the first and last pin of each class of identical legs, where the extracted wiring of a
+    class differs most. Inputs that gate no leg count as one class."""
+    groups = classes(c)
+    loose = [p for p in c.inputs if not any(p in members for members in groups)]
+    picked = []
+    for members in groups + ([loose] if loose else []):
+        for pin in (members[0], members[-1]):
+            if c.inputs.index(pin) not in picked:
+                picked.append(c.inputs.index(pin))
+    return picked
+
+
+def clk_bench(c, every=False):
     """Two evaluations a selected input, each asserting with the rising clock: CLK to Y from rest and after
-    an evaluation, and the precharge time between them. Every input is selected in turn. Where inputs may
-    be static (a clocked device isolates the legs in precharge), each input is then also held asserted
-    from the start, through both evaluations and the precharge between them, as a latched input is."""
+    an evaluation, and the precharge time between them. The first and last pin of each leg class are
+    selected in turn (every pin with every=True). Where inputs may be static (a clocked device isolates
+    the legs in precharge), each is then also held asserted from the start, through both evaluations and
+    the precharge between them, as a latched input is."""
     t1 = 1e-9
     t_fall = t1 + T_EVAL
     t2 = t_fall + T_PRE
@@ -65,18 +79,21 @@ def clk_bench(c):
     def pwl(high, low):
         return " ".join(f"{_ns(t)} {high if on else low}" for t, on in edges)
 
+    picked = list(range(len(c.inputs))) if every else ends(c)
     modes = 2 if static_inputs(c) else 1
     L = _head(c, "CLK to Y and precharge, one input asserting with CLK" +
-              ("; then each input held asserted throughout" if modes == 2 else ""))
+              ("; then each input held asserted throughout" if modes == 2 else "") +
+              ("" if every else f"; inputs {', '.join(c.inputs[k] for k in picked)}"))
     L.insert(1, ".param sel=0 held=0")
     L.append(f"Vclk clk 0 pwl({pwl('{vdd}', '0')})")
     for k, pin in enumerate(c.inputs):
         on = f"{{sel=={k} ? {'0' if c.active_low(pin) else 'vdd'} : {_rest(c, pin)}}}"
         rest = f"{{sel=={k} && held ? {'0' if c.active_low(pin) else 'vdd'} : {_rest(c, pin)}}}"
         L.append(f"V{pin.lower()} {pin.lower()} 0 pwl({pwl(on, rest)})")
-    L += [f".tran 2p {_ns(t_end)}", ".control", "let h = 0", f"while h < {modes}", "alterparam held = $&h",
-          "let k = 0", f"while k < {len(c.inputs)}",
-          "alterparam sel = $&k", "reset", "run",
+    L += [f".tran 2p {_ns(t_end)}", ".control", f"compose picked values {' '.join(map(str, picked))}",
+          "let h = 0", f"while h < {modes}", "alterparam held = $&h",
+          "let k = 0", f"while k < {len(picked)}",
+          "let s = picked[k]", "alterparam sel = $&s", "reset", "run",
           f"meas tran y1 when v(y)=0.5*vdd rise=1 from={_ns(t1)}",
           f"meas tran y2 when v(y)=0.5*vdd rise=1 from={_ns(t2)}",
           f"let d1 = (y1 - {t1 + TEDGE / 2:g}) * 1e9",

@@ -85,6 +85,13 @@ def main(argv=None):
     bad = [v for v in views if v not in VIEWS]
     if bad:
         ap.error(f"unknown view {bad}; views are {', '.join(VIEWS)}")
+    if {"gds", "lef"} & set(views):
+        try:
+            import klayout.db
+        except ImportError:
+            print(f"ifdyn.build: {sys.executable} has no klayout module: set PY (or PYTHON_EXE) to a Python "
+                  "that has it", file=sys.stderr)
+            return 2
     from .char.liberty import LibertyError
     errors = (KitError, ValueError, FileNotFoundError, LibertyError)
     if "lef" in views:

@@ -3,6 +3,8 @@
 import os
 from pathlib import Path
 
+from .kit import KitError
+
 CORNERS = {
     "tt": ("mos_tt", 1.2, 25),
     "ss": ("mos_ss", 1.08, 125),
@@ -12,7 +14,13 @@ CORNERS = {
 
 
 def _kit_ngspice():
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not path.is_dir():
+        raise KitError(f"kit folder missing: {path}")
+    return path
 
 
 def models(corner):

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from ifdyn.benches import TEDGE, clk_bench, hold_bench, noise_bench
+from ifdyn.benches import TEDGE, clk_bench, ends, hold_bench, noise_bench
 from ifdyn.circuits import by_name
 from ifdyn.circuits.base import Circuit, Device
 from ifdyn.circuits.sfld import output_stage
@@ -174,23 +174,34 @@ def clk_cell(c, delay, dead=None):
 
 @pytest.fixture(scope="module")
 def clk(tmp_path_factory):
-    def make(folder, c, delay):
-        return run(folder, clk_cell(c, delay), clk_bench(c),
-                   {"clk_to_y_ns": 2 * len(c.inputs), "precharge_ns": len(c.inputs) * len(c.dynamic)})
+    def make(folder, c, delay, every=False):
+        picked = len(c.inputs) if every else len(ends(c))
+        return run(folder, clk_cell(c, delay), clk_bench(c, every),
+                   {"clk_to_y_ns": 2 * picked, "precharge_ns": picked * len(c.dynamic)})
     return cached(tmp_path_factory, "clk", make)
 
 
 @CIRCUITS
 @pytest.mark.parametrize("delay", [200e-12, 210e-12])
-def test_clk_to_y_every_input(clk, c, delay):
-    assert clk(c, delay)["clk_to_y_ns"] == pytest.approx([delay * 1e9] * 2 * len(c.inputs), abs=2e-3)
+def test_clk_to_y_of_the_picked_inputs(clk, c, delay):
+    assert clk(c, delay)["clk_to_y_ns"] == pytest.approx([delay * 1e9] * 2 * len(ends(c)), abs=2e-3)
+
+
+def test_clk_bench_picks_the_first_and_last_pin_of_a_class():
+    assert ends(OR8) == [0, 7] and ends(OR2_N) == [0, 1]
+    assert "; inputs A0, A7" in clk_bench(OR8).splitlines()[0]
+    assert "compose picked values 0 1 2 3 4 5 6 7" in clk_bench(OR8, every=True)
+
+
+def test_clk_to_y_every_input_when_asked(clk):
+    assert clk(OR8, 200e-12, True)["clk_to_y_ns"] == pytest.approx([0.2] * 16, abs=2e-3)
 
 
 @CIRCUITS
 def test_precharge_time(clk, c):
     # n copies CLK inverted, so it reaches 0.9 VDD 40 % of an edge after CLK's midpoint.
     expected = (PRE_DELAY + 0.4 * TEDGE) * 1e9
-    assert clk(c, 200e-12)["precharge_ns"] == pytest.approx([expected] * len(c.inputs), abs=2e-3)
+    assert clk(c, 200e-12)["precharge_ns"] == pytest.approx([expected] * len(ends(c)), abs=2e-3)
 
 
 def test_dead_input_leaves_no_delay(tmp_path):

@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+from ifdyn import netlist
 from ifdyn.char import core, liberty, states
 from ifdyn.circuits import by_name
 
@@ -38,7 +39,7 @@ def settled_point(title, i, j):
 
 def test_budget_counts_every_run_and_one_less_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(core, "ngspice", fake_ngspice)
-    monkeypatch.setattr(core, "head", lambda corner, netlist: [])
+    monkeypatch.setattr(core, "head", lambda *args: [])
     c = by_name(CELL)
     fig = core.characterise(c, "tt", tmp_path / "x.spice", tmp_path)
     assert fig["runs"] == core.budget_for(c) == 3 * N + 3 + len(c.inputs) + 1
@@ -55,7 +56,7 @@ def test_budget_limit_exact():
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(core.CharError, match="no extracted netlist"):
-        core.head("tt", tmp_path / "none.spice")
+        core.head("tt", tmp_path / "none.spice", CELL)
 
 
 def points_text(skip=None, extra=""):
@@ -136,7 +137,7 @@ def test_specify_reads_the_middle_point_and_refuses_a_missing_table():
 
 def run_fake(monkeypatch, tmp_path, cell, **kw):
     monkeypatch.setattr(core, "ngspice", lambda lines, folder: fake_ngspice(lines, folder, **kw))
-    monkeypatch.setattr(core, "head", lambda corner, netlist: [])
+    monkeypatch.setattr(core, "head", lambda *args: [])
     c = by_name(cell)
     return c, core.characterise(c, "tt", tmp_path / "x.spice", tmp_path)
 
@@ -193,7 +194,7 @@ def test_data_point_with_y_short_of_vdd_fails(monkeypatch, tmp_path):
             text = text.replace("point 2 4 1e-10 1e-10 1.2", "point 2 4 1e-10 1e-10 1.18")
         return text
     monkeypatch.setattr(core, "ngspice", data)
-    monkeypatch.setattr(core, "head", lambda corner, netlist: [])
+    monkeypatch.setattr(core, "head", lambda *args: [])
     with pytest.raises(core.CharError, match="A0 to Y point 2 4: Y at 1.18"):
         core.characterise(by_name(CELL), "tt", tmp_path / "x.spice", tmp_path)
 
@@ -205,8 +206,8 @@ def test_leakage_state_with_n_at_the_wrong_level_fails(monkeypatch, tmp_path, no
 
 
 def test_clk_decks_follow_the_side_state(tmp_path):
-    (tmp_path / "x.spice").write_text("* netlist\n")
     ccd = by_name("ifdyn_ccd_or16_1")
+    (tmp_path / "x.spice").write_text(netlist.spice(ccd))
     held, every = states.scenarios(ccd, "A0_N")
     deck = "\n".join(core.clk_deck(ccd, held, "tt", tmp_path / "x.spice")).lower()
     assert "va0_n a0_n 0 pwl(0 0 " in deck and "va1_n a1_n 0 pwl(0 {vdd} 9.1" in deck

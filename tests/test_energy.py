@@ -198,8 +198,10 @@ def test_hold_without_node_check_fails():
 def test_failed_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(energy.schematic, "ngspice", lambda *a, **k: {"error": "ngspice exit 1"})
     (tmp_path / "ex").mkdir()
-    for name in (CCD, "sg13g2_inv_1"):
-        (tmp_path / "ex" / f"{name}.spice").write_text("* stand-in\n")
+    (tmp_path / "ex" / f"{CCD}.spice").write_text(netlist.spice(by_name(CCD)))
+    (tmp_path / "ex" / "sg13g2_inv_1.spice").write_text(
+        ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n\n"
+        "XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n\n.ends\n")
     with pytest.raises(energy.EnergyError, match="exit 1"):
         energy.run("x", [CCD, "sg13g2_inv_1"], [("cycle", energy.domino_deck(by_name(CCD)))], tmp_path / "run",
                    tmp_path / "ex")

@@ -10,7 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import core, liberty
+from .. import spice
 from ..circuits import by_name
+from ..kit import KitError
 
 
 def area(lef):
@@ -32,15 +34,24 @@ def main(argv=None):
     a = ap.parse_args(argv)
     _, vdd, temp = core.CORNERS[a.corner]
 
-    def one(name):
-        c = by_name(name)
-        fig = core.characterise(c, a.corner, Path(a.extracted) / f"{name}.spice", Path(a.work) / a.corner / name)
-        return c, area(Path(a.lef) / f"{name}.lef"), fig
+    # Names, the kit and every netlist are checked before any run.
+    try:
+        circuits = [by_name(name) for name in a.cells]
+        spice.models(a.corner)
+        for c in circuits:
+            core.head(a.corner, Path(a.extracted) / f"{c.name}.spice", c.name)
+    except (ValueError, KitError, core.CharError) as e:
+        print(f"char: {e}", file=sys.stderr)
+        return 2
+
+    def one(c):
+        fig = core.characterise(c, a.corner, Path(a.extracted) / f"{c.name}.spice", Path(a.work) / a.corner / c.name)
+        return c, area(Path(a.lef) / f"{c.name}.lef"), fig
 
     try:
         with ThreadPoolExecutor(a.jobs) as pool:
-            done = list(pool.map(one, a.cells))
-    except (core.CharError, OSError) as e:
+            done = list(pool.map(one, circuits))
+    except (core.CharError, KitError, OSError) as e:
         print(f"char: {e}", file=sys.stderr)
         return 1
     lines = liberty.header(f"ifdyn_{a.corner}", a.corner, vdd, temp, core.SLEWS_NS, core.LOADS_PF)

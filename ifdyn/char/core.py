@@ -11,8 +11,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from .. import spice
-from .states import scenarios, static_inputs
+from .. import extracted, spice
+from .states import classes, scenarios, static_inputs
 
 SLEWS_NS = [0.0186, 0.0966, 0.3294, 0.6408, 1.263]
 LOADS_PF = [0.001, 0.005, 0.015, 0.04, 0.1]
@@ -54,18 +54,15 @@ def budget_for(c):
     return points * tables + 3 + len(c.inputs) + 1
 
 
-def classes(c):
-    """Input pins in classes of identical legs (kind, W, L); the first pin of each class is simulated."""
-    out = {}
-    for leg in c.role("leg"):
-        out.setdefault((leg.kind, leg.w, leg.l), []).append(leg.g)
-    return list(out.values())
-
-
-def head(corner, netlist):
+def head(corner, netlist, cell):
+    """Model lines and the extracted netlist, once its devices are the schematic's."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharError(f"no extracted netlist {netlist}: run `signoff extract signoff/ifdyn.toml`")
+    try:
+        extracted.check_cell(netlist, cell)
+    except extracted.NetlistError as e:
+        raise CharError(str(e)) from e
     return [*spice.models(corner), f".include {netlist.resolve()}"]
 
 
@@ -103,7 +100,7 @@ def data_deck(c, pin, corner, netlist):
     the pin asserts T_DATA later, once the feet have settled."""
     v50, v20, v80 = (_at(corner, s) for s in (0.5, 0.2, 0.8))
     stop = T_DATA + max(SLEWS_NS) * 1e-9 * RAMP + T_SETTLE
-    lines = [f"* {c.name} {pin} to Y at {corner}", *head(corner, netlist), ".param sl=0.1n cl=1f", *_dut(c),
+    lines = [f"* {c.name} {pin} to Y at {corner}", *head(corner, netlist, c.name), ".param sl=0.1n cl=1f", *_dut(c),
              "Cl y 0 {cl}", "Vclk clk 0 pwl(0 0 0.1n 0 0.15n {vdd})",
              f"V{pin.lower()} {pin.lower()} 0 pwl(0 {_rest(c, pin)} {T_DATA:g} {_rest(c, pin)} "
              f"{{{T_DATA:g}+sl*{RAMP:.6f}}} {_asserted(c, pin)})"]
@@ -151,7 +148,7 @@ def clk_deck(c, scenario, corner, netlist):
             points += [f"{fall:g} {on}", f"{{{fall:g}+{ramp}}} {rest}"]
         return "pwl(" + " ".join(points) + ")"
 
-    lines = [f"* {c.name} CLK to Y at {corner}, {scenario.name}", *head(corner, netlist), ".param sl=0.1n cl=1f",
+    lines = [f"* {c.name} CLK to Y at {corner}, {scenario.name}", *head(corner, netlist, c.name), ".param sl=0.1n cl=1f",
              *_dut(c), "Cl y 0 {cl}", f"Vclk clk 0 {clk}"]
     lines += [f"V{p.lower()} {p.lower()} 0 {source(p)}" for p in c.inputs]
     lines += [f".tran 5p {stop:g}"]
@@ -216,7 +213,7 @@ def static_deck(c, corner, netlist):
     """Leakage in each state: DC, with N started high (the keeper holds it there in evaluation); N is
     printed, so that an operating point in the wrong state fails."""
     vdd = CORNERS[corner][1]
-    lines = [f"* {c.name} leakage at {corner}", *head(corner, netlist), *_dut(c), ".nodeset v(xdut.n)={vdd}"]
+    lines = [f"* {c.name} leakage at {corner}", *head(corner, netlist, c.name), *_dut(c), ".nodeset v(xdut.n)={vdd}"]
     lines += [f"V{p.lower()} {p.lower()} 0 dc {_rest(c, p)}" for p in ["CLK", *c.inputs]]
     ctl = [".control"]
     for k, (when, clk, pin) in enumerate(states(c)):
@@ -233,7 +230,7 @@ def static_deck(c, corner, netlist):
 def cap_deck(c, pin, corner, netlist):
     """Charge drawn from the pin's source over a swing from 0 to VDD in 0.1 ns; the others at rest, CLK low
     (CLK itself: the inputs at rest)."""
-    lines = [f"* {c.name} {pin} capacitance at {corner}", *head(corner, netlist), *_dut(c), "Cl y 0 1f"]
+    lines = [f"* {c.name} {pin} capacitance at {corner}", *head(corner, netlist, c.name), *_dut(c), "Cl y 0 1f"]
     for p in ["CLK", *c.inputs]:
         if p == pin:
             lines.append(f"V{p.lower()} {p.lower()} 0 pwl(0 0 1n 0 1.1n {{vdd}})")

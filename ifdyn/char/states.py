@@ -43,13 +43,22 @@ def static_inputs(c):
     return bool(c.role("evaluation"))
 
 
+def classes(c):
+    """Input pins in classes of identical legs (kind, W, L); the first pin of each class is simulated."""
+    out = {}
+    for leg in c.role("leg"):
+        out.setdefault((leg.kind, leg.w, leg.l), []).append(leg.g)
+    return list(out.values())
+
+
 def slowest(c):
     """The slowest legal side state of Y rising with CLK and of Y falling with it.
 
     Footless and diode-footed cells: one input asserting with CLK, and every input released with CLK's
     fall, since every leg then fights the precharge (7 to 27 % slower than one released, extracted, tt
     and ss). The CCD: one input held asserted through precharge, since EVAL must first recharge X, and
-    every input released with the fall (187.5 ps at tt against 175 ps with the inputs held)."""
+    every input released with the fall (at the earlier sizes 187.5 ps at tt, against 175 ps with the
+    inputs held)."""
     n = len(c.inputs)
     if static_inputs(c):
         return {"rise": Side(held=1, moving=0), "fall": Side(held=0, moving=n)}

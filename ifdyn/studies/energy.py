@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from . import schematic
-from .. import spice
+from .. import extracted as extraction, spice
+from ..kit import KitError
 from ..circuits import by_name
 
 PERIOD = schematic.PERIOD
@@ -32,13 +33,16 @@ class EnergyError(Exception):
 
 
 def head(extracted, names):
-    """Models at tt and the extracted netlists of names; a missing netlist is an error."""
-    lines = spice.models("tt")
-    for name in names:
-        path = Path(extracted) / f"{name}.spice"
-        if not path.is_file():
-            raise EnergyError(f"no extracted netlist {path}: run `signoff extract signoff/ifdyn.toml {name}`")
-        lines.append(f".include {path.resolve()}")
+    """Models at tt and the extracted netlists of names; a missing netlist, a device line without its
+    size, a device count other than the schematic's or a missing kit is an error."""
+    try:
+        lines = spice.models("tt")
+        for name in names:
+            path = Path(extracted) / f"{name}.spice"
+            extraction.check_cell(path, name)
+            lines.append(f".include {path.resolve()}")
+    except (extraction.NetlistError, KitError) as e:
+        raise EnergyError(str(e)) from e
     return lines
 
 
@@ -292,6 +296,7 @@ def main(argv=None):
     work = Path(a.work)
     results, caps = {}, {}
     try:
+        head(a.extracted, CELLS + KIT_CELLS)     # every netlist and the kit, before any run
         for name in CELLS:
             c = by_name(name)
             results[name] = run(name, [name, "sg13g2_inv_1"], [("cycle", domino_deck(c)), ("hold", hold_deck(c))],

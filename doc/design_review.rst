@@ -240,7 +240,10 @@ netlists.
        a clock pin, no footprints
      - high
      - Metal2 open, routable pins, CLK a clock pin with edge arcs, a footprint per family and fan-in
-     - not built yet: ``make route-load`` and the block (plan:review:M4)
+     - half: lib/ gives CLK ``clock : true``, edge arcs to Y and a footprint a family and fan-in
+       (tests/test_char.py::test_clk_is_a_clock_pin_with_edge_arcs_and_each_cell_its_footprint; signoff's
+       liberty, logic and arcs checks pass on it). Metal2, the input pins and ``make route-load`` are not
+       built yet (plan:review:M4)
    * - M5a
      - the 'tool:' arcs row followed from the CCD's own vectors, which released one input with CLK's
        fall
@@ -298,8 +301,12 @@ netlists.
    * - W3
      - the 2-core budget does not close once ten cells are scaled from the measured steps
      - medium
-     - a projected ten-cell row for every step; CLK and noise benches on the first and last pin of a class
-     - not built yet: issue 17 (plan:review:W3). doc/budget.md measures the present steps
+     - a projected ten-cell row for every step; the CLK bench on the first and last pin of a class
+     - ``make pinsweep`` (ifdyn/pinsweep.py, in ``make test``) runs the CLK bench over every pin at tt and
+       finds the bench's worst equal to it on all five cells; tests/test_pinsweep.py holds its limits.
+       doc/budget.md gives the measured and projected ten-cell time of each step, from a clean-clone
+       ``.ci/run`` timed under ``taskset -c 0,1``. The noise bench sets every input at once, so it has
+       no pins to cut
    * - W4
      - a clock energy window between 50 % crossings nets to almost nothing
      - medium

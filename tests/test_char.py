@@ -218,3 +218,27 @@ def test_clk_decks_follow_the_side_state(tmp_path):
         core.clk_deck(sfld, states.Scenario("bad", before=("A0",)), "tt", tmp_path / "x.spice")
     with pytest.raises(core.CharError, match="never asserted"):
         core.clk_deck(sfld, states.Scenario("bad", with_rise=("A0",), released=("A1",)), "tt", tmp_path / "x.spice")
+
+
+def test_clk_is_a_clock_pin_with_edge_arcs_and_each_cell_its_footprint():
+    z = [[0.1] * 5 for _ in range(5)]
+
+    def text(name):
+        c = by_name(name)
+        fig = {"caps": {p: 0.001 for p in ["CLK", *c.inputs]}, "leakage": [("!CLK", 1.0)], "max_load": 0.1,
+               "clk": {k: z for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power",
+                                      "fall_power")},
+               "data": {p: {"cell_rise": z, "rise_transition": z} for p in c.inputs}}
+        return "\n".join(liberty.cell(c, 1.0, fig))
+    sfld = text(CELL)
+    clk_pin = sfld[sfld.index("pin (CLK)"):sfld.index("pin (A0)")]
+    assert "clock : true;" in clk_pin and "clock" not in sfld[sfld.index("pin (A0)"):sfld.index("pin (Y)")]
+    rising = sfld.index("timing_type : rising_edge;")
+    falling = sfld.index("timing_type : falling_edge;")
+    assert "cell_rise" in sfld[rising:falling] and "cell_fall" not in sfld[rising:falling]
+    assert "cell_fall" in sfld[falling:sfld.index('related_pin : "A0"')]
+    assert sfld.count("timing_type : combinational;") == 8
+    prints = {name: re.search(r'cell_footprint : "(\w+)";', text(name)).group(1)
+              for name in ("ifdyn_sfld_or8_1", "ifdyn_sfld_or16_1", "ifdyn_dfd_or8_1", "ifdyn_dpd_or16_1",
+                           "ifdyn_ccd_or16_1")}
+    assert len(set(prints.values())) == 5 and prints["ifdyn_ccd_or16_1"] == "ccd_or16"

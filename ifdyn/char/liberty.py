@@ -48,7 +48,7 @@ def header(name, corner, vdd, temp, slews, loads):
 def cell(c, area, figures):
     """figures: caps {pin: pF}, leakage [(when, pW)], clk {cell_rise, rise_transition, cell_fall,
     fall_transition}, data {pin: {cell_rise, rise_transition}}, max_load."""
-    L = [f"  cell ({c.name}) {{", f"    area : {area:.3f};"]
+    L = [f"  cell ({c.name}) {{", f"    area : {area:.3f};", f"    cell_footprint : \"{footprint(c)}\";"]
     leak = figures["leakage"]
     L.append(f"    cell_leakage_power : {_v(sum(v for _, v in leak) / len(leak))};")
     for when, value in leak:
@@ -58,8 +58,9 @@ def cell(c, area, figures):
             L += [f"    pg_pin ({p}) {{", f"      pg_type : {'primary_power' if p == 'VDD' else 'primary_ground'};",
                   f"      voltage_name : {p};", "    }"]
     for p in ["CLK", *c.inputs]:
-        L += [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {_v(figures['caps'][p])};",
-              "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+        L += [f"    pin ({p}) {{", "      direction : input;", *(["      clock : true;"] if p == "CLK" else []),
+              f"      capacitance : {_v(figures['caps'][p])};", "      related_power_pin : VDD;",
+              "      related_ground_pin : VSS;", "    }"]
     L += ["    pin (Y) {", "      direction : output;", f"      function : \"{c.liberty_function()}\";",
           f"      max_capacitance : {_v(figures['max_load'])};", "      related_power_pin : VDD;",
           "      related_ground_pin : VSS;"]
@@ -69,11 +70,13 @@ def cell(c, area, figures):
     for key in ("rise_power", "fall_power"):
         L += _table(key, clk[key], 8, ENERGY_TEMPLATE)
     L.append("      }")
-    L += ["      timing () {", "        related_pin : \"CLK\";", "        timing_sense : positive_unate;",
-          "        timing_type : combinational;"]
-    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        L += _table(key, clk[key], 8)
-    L.append("      }")
+    # Edge arcs: Y rises on CLK's rising edge and falls on its falling edge, so a clock stops at the cell.
+    for edge, keys in (("rising_edge", ("cell_rise", "rise_transition")),
+                       ("falling_edge", ("cell_fall", "fall_transition"))):
+        L += ["      timing () {", "        related_pin : \"CLK\";", f"        timing_type : {edge};"]
+        for key in keys:
+            L += _table(key, clk[key], 8)
+        L.append("      }")
     for p in c.inputs:
         d = figures["data"][p]
         sense = "negative_unate" if c.active_low(p) else "positive_unate"
@@ -84,6 +87,11 @@ def cell(c, area, figures):
         L.append("      }")
     L += ["    }", "  }"]
     return L
+
+
+def footprint(c):
+    """One footprint a family and fan-in, so that no resizer swaps one family for another."""
+    return f"{c.family}_or{c.fanin}"
 
 
 class LibertyError(Exception):

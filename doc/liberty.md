@@ -6,6 +6,14 @@ extracts and characterises every library cell (cells in parallel, one ngspice pr
 `make` and `make test` run it, and signoff's [[rebuilt]] compares the fresh files with the committed ones.
 cells/CELL.v takes its specify delays from lib/ifdyn_tt.lib (the middle point of each delay table).
 
+## Clock pin and footprints
+
+CLK is a clock pin (`clock : true`), and Y's arcs from CLK are edge arcs: a `rising_edge` group holds
+cell_rise and rise_transition, a `falling_edge` group cell_fall and fall_transition. A clock therefore
+stops at the cell, and CTS builds no tree on a domino output. The A-to-Y arcs stay combinational. Each
+family and fan-in has its own `cell_footprint` (`sfld_or8`, `sfld_or16`, `dfd_or8`, `dpd_or16`,
+`ccd_or16`), so no resizer step swaps one family for another.
+
 ## What is characterised
 
 | group | arcs and figures | how |

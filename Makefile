@@ -9,7 +9,7 @@ VENV_PY := $(VENV)/bin/python
 REQUIREMENTS := tests/requirements.txt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds spice cdl verilog lib lef benches views drawn signoff study energy pinaccess pinsweep test pytest update clean
+.PHONY: all gds spice cdl verilog lib lef benches views drawn signoff study energy pinaccess pinsweep crossing test pytest update clean
 all: views lib drawn
 
 gds:
@@ -56,6 +56,13 @@ pinsweep: views
 	signoff extract $(CONFIG) $(CELLS) sg13g2_inv_1
 	$(PY) -m ifdyn.pinsweep --jobs $$(nproc) $(CELLS)
 
+# The keeper hold at fs with a Metal2 wire on every track over N (W2): crossing structures of the OR16
+# cells, extracted by signoff.
+CROSSING := ifdyn_sfld_or16_1 ifdyn_dpd_or16_1
+crossing: gds
+	$(PY) -m ifdyn.crossing $(CROSSING)
+	signoff run signoff/ifdyn_crossing.toml
+
 # Study rows and corners outside the library's sign-off (fs keeper hold).
 study: views
 	signoff run $(STUDY)
@@ -76,13 +83,14 @@ pytest: $(VENV)/installed
 
 # Both verdicts decide; signoff/pending is printed either way. Steps run in the specification's order:
 # the central cells (pytest, views, Liberty, pin access, the library's sign-off, the pin sweep), then the
-# block and the sequential cells once they are built, then the rest (study rows, energy study), so that an
-# overrun shows on the landing that causes it.
+# block and the sequential cells once they are built, then the rest (study rows, the crossing bench, the
+# energy study), so that an overrun shows on the landing that causes it.
 test: pytest views lib
 	@status=0; $(MAKE) --no-print-directory -j$$(nproc) pinaccess || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pinsweep || status=$$?; \
 	signoff run $(STUDY) || status=$$?; \
+	$(MAKE) --no-print-directory crossing || status=$$?; \
 	$(MAKE) --no-print-directory energy || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

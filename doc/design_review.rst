@@ -242,8 +242,9 @@ netlists.
      - Metal2 open, routable pins, CLK a clock pin with edge arcs, a footprint per family and fan-in
      - half: lib/ gives CLK ``clock : true``, edge arcs to Y and a footprint a family and fan-in
        (tests/test_char.py::test_clk_is_a_clock_pin_with_edge_arcs_and_each_cell_its_footprint; signoff's
-       liberty, logic and arcs checks pass on it). Metal2, the input pins and ``make route-load`` are not
-       built yet (plan:review:M4)
+       liberty, logic and arcs checks pass on it). No LEF has a Metal2 OBS, and ``make pinaccess`` finds
+       an access point for every pin at every placement phase. The input pins and ``make route-load``
+       are not built yet (plan:review:M4)
    * - M5a
      - the 'tool:' arcs row followed from the CCD's own vectors, which released one input with CLK's
        fall
@@ -297,7 +298,10 @@ netlists.
      - routes over N get no share of L_c once Metal2 is open
      - medium
      - reserve a route's coupling on every Metal2 track over N
-     - not built yet: the crossing bench and DYN.7 (plan:review:W2)
+     - half: ``make crossing`` (ifdyn/crossing.py, signoff/ifdyn_crossing.toml, in ``make test``) draws
+       a Metal2 wire on every platform track over N of the SFLD and DPD OR16, extracts it and runs the
+       fs keeper hold with every wire falling at CLK's rise and at 150 ns: 0.641 V and 0.501 V against
+       0.10 V (reports/bench.md). The DYN.7 case waits for DYN.7 (plan:review:W2)
    * - W3
      - the 2-core budget does not close once ten cells are scaled from the measured steps
      - medium

@@ -1,8 +1,9 @@
 """Characterisation of a library cell at one corner, on the netlist that `signoff extract` writes.
 
 Each table is one ngspice process that loops over its points in a fixed order (`alterparam`, `reset`,
-`run`), in its own folder with one thread. Every point prints one line; a point that prints nothing, a run
-that fails or a count past the cell's budget stops the cell with CharError.
+`run`), in its own folder with one thread. Every point prints one line. A netlist whose devices are not the
+schematic's, a point that prints nothing or has not settled, a run that fails or a count past the cell's
+budget stops the cell with CharError.
 
 Thresholds are the library's: delays from 50 % to 50 %, transitions from 20 % to 80 %, and an input slew is
 the 20-80 % time of a straight ramp.

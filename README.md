@@ -13,7 +13,7 @@ constraints and energy, and block stand in signoff/pending.
 ## Set-up
 
     make        # builds every view under build/, characterises the cells, and runs signoff's drawn checks
-    make test   # pytest, pin access, both sign-off runs and the energy study, then prints signoff/pending
+    make test   # pytest, pin access, both sign-off runs, the CLK bench on every pin and the energy study, then prints signoff/pending
 
 Run `make` first on a fresh clone. `signoff run` reads the views under build/ and does not build them.
 `make test` makes a Python environment in build/venv on its first run and reuses it until

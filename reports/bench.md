@@ -53,6 +53,23 @@ Notes on reading the table:
   same way: at tt 1.16 ns at -40 C, 0.86 ns at 0 C, 0.54 ns at 85 C and 0.46 ns at 125 C; at ss 2.19 ns
   at 85 C, and no rise of Y within 10 ns at 0 C.
 
+## Metal2 over N (crossing bench, W2)
+
+Run: `make crossing` (`python -m ifdyn.crossing ifdyn_sfld_or16_1 ifdyn_dpd_or16_1`, then `signoff run
+signoff/ifdyn_crossing.toml`), 2026-12-23, with the views of the commit that opens Metal2. Each OR16 cell
+is drawn again with a 0.2 um Metal2 wire on every track of the platform's 0.42 um grid over N's Metal1
+(24 wires on the SFLD OR16, 68 on the DPD OR16), and signoff extracts it, coupling caps included. The
+keeper hold bench then runs at fs 1.32 V 125 C with every wire falling together at CLK's rise, rising at
+100 ns and falling again at 150 ns.
+
+| cell | wires | coupling of all wires to N (extracted) | hold margin, no wires | with the wires | limit |
+|---|---|---|---|---|---|
+| ifdyn_sfld_or16_1 | 24 | 0.47 fF (20 aF a crossing) | 0.682 V | 0.641 V | at least 0.10 V |
+| ifdyn_dpd_or16_1 | 68 | 1.26 fF (19 aF a crossing) | 0.589 V | 0.501 V | at least 0.10 V |
+
+Both hold with wide margin, so no LEF blocks Metal2 over the cells. The margin without wires is the
+study configuration's row above.
+
 ## The CCD OR16 against the footless OR16 and the kit's tree
 
 reports/ccd_energy.md gives the energy and hold leakage of the CCD and footless OR16 against the kit's

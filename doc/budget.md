@@ -4,7 +4,9 @@ The limit is the specification's: CI ends within 60 minutes on a 2-core machine,
 into at most 15 minutes serial and 80 core-minutes parallel (architecture section 8). The measured column
 is read from the timestamps of one whole `bash .ci/run` on a clean clone under `taskset -c 0,1`, with
 build/venv made from nothing and an empty HOME: 2026-12-23, commit c9653d1 (the repairs of issue 17),
-exit 0, 25 minutes 30 seconds. Steps run in the specification's order, the central cells first.
+exit 0, 25 minutes 30 seconds. Steps run in the specification's order, the central cells first. The
+crossing bench joined in commit 567e8a5, whose run, timed the same way, took 25 minutes 44 seconds
+(exit 0); its row is read from that run.
 
 The ten-cell column projects each step to the plan's ten library cells (SFLD OR4, OR8 and OR16, DFD OR8
 and OR16, DPD OR16, CCD OR16, footed OR8, footed AND3, dual-rail XOR2: 99 data inputs against 64 now).
@@ -20,8 +22,9 @@ classes for the AND3 and two for the XOR2, and one for every OR.
 | signoff run signoff/ifdyn.toml | drawn checks, logic, rebuilt, liberty, arcs (476 items) and spec (CLK bench on the first and last pin of each class at tt, ss 125 C and ss -40 C; noise at tt and ss) | 423 s (arcs 423 s and spec 387 s side by side) | arcs by inputs x1.55, spec by pins benched x2.4, half the core-seconds each | 836 s |
 | make pinsweep | the CLK bench on every pin at tt, and on the bench's pins, 10 ngspice runs | 205 s | inputs: x1.55 | 318 s |
 | signoff run signoff/ifdyn_study.toml | drawn checks and the fs keeper hold | 5 s | cells: x2 | 10 s |
+| make crossing | the OR16 crossing structures, signoff's drawn checks on them and the fs hold with every Metal2 track over N driven | 11 s | OR16 cells: x1 (the DFD OR16 would add one) | 17 s |
 | make energy | 8 ngspice runs, the OR16 cells against the kit tree | 9 s | fixed | 9 s |
-| make test in all | | 1529 s (25 min 30 s) | | 2999 s (50 min) |
+| make test in all | | 1529 s (25 min 30 s); 1544 s with the crossing bench | | 3016 s (50 min) |
 
 The projection comes to 50 of the 60 minutes before the block, the decks, the stdcell sweep, the case
 score and the setup and hold searches, which are not in CI yet. Each will be measured here before it is

@@ -8,15 +8,15 @@ module ifdyn_dfd_or8_1 (Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7);
   input CLK, A0, A1, A2, A3, A4, A5, A6, A7;
   assign Y = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7);
   specify
-    (CLK => Y) = (0.683, 0.402);
-    (A0 => Y) = 0.674;
-    (A1 => Y) = 0.674;
-    (A2 => Y) = 0.674;
-    (A3 => Y) = 0.674;
-    (A4 => Y) = 0.674;
-    (A5 => Y) = 0.674;
-    (A6 => Y) = 0.674;
-    (A7 => Y) = 0.674;
+    (CLK => Y) = (0.690, 0.408);
+    (A0 => Y) = 0.681;
+    (A1 => Y) = 0.681;
+    (A2 => Y) = 0.681;
+    (A3 => Y) = 0.681;
+    (A4 => Y) = 0.681;
+    (A5 => Y) = 0.681;
+    (A6 => Y) = 0.681;
+    (A7 => Y) = 0.681;
   endspecify
 endmodule
 `endcelldefine

@@ -8,15 +8,15 @@ module ifdyn_sfld_or8_1 (Y, CLK, A0, A1, A2, A3, A4, A5, A6, A7);
   input CLK, A0, A1, A2, A3, A4, A5, A6, A7;
   assign Y = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7);
   specify
-    (CLK => Y) = (0.309, 0.252);
-    (A0 => Y) = 0.307;
-    (A1 => Y) = 0.307;
-    (A2 => Y) = 0.307;
-    (A3 => Y) = 0.307;
-    (A4 => Y) = 0.307;
-    (A5 => Y) = 0.307;
-    (A6 => Y) = 0.307;
-    (A7 => Y) = 0.307;
+    (CLK => Y) = (0.312, 0.258);
+    (A0 => Y) = 0.310;
+    (A1 => Y) = 0.310;
+    (A2 => Y) = 0.310;
+    (A3 => Y) = 0.310;
+    (A4 => Y) = 0.310;
+    (A5 => Y) = 0.310;
+    (A6 => Y) = 0.310;
+    (A7 => Y) = 0.310;
   endspecify
 endmodule
 `endcelldefine

@@ -175,8 +175,10 @@ Measurements of the first landing
        library cell (SFLD OR8 and OR16, DFD OR8, DPD OR16, CCD OR16) at every 5 nm phase against the 0.42 um Metal2 tracks,
        in both row orientations, finds an access point for every pin; tests/test_pinaccess.py shows
        that the LEF as first landed (tests/cases/pinaccess) fails on CLK. The CLK pin now has room for
-       a Via1's Metal1 at M1.b from both neighbours, and the Metal2 OBS keeps 0.23 um from every pin.
-       The block is not built yet
+       a Via1's Metal1 at M1.b from both neighbours, and no LEF has a Metal2 OBS. The same run checks
+       that every input landing takes a Via1 on a Metal2 track of its own at every phase, on the
+       platform's 0.42 um and the kit LEF's 0.48 um pitch (tests/test_pinaccess.py: the landing limit
+       and the narrow pins of commit 2cea954). The block is not built yet
 
 Review of the amended plan
 --------------------------
@@ -243,8 +245,8 @@ netlists.
      - half: lib/ gives CLK ``clock : true``, edge arcs to Y and a footprint a family and fan-in
        (tests/test_char.py::test_clk_is_a_clock_pin_with_edge_arcs_and_each_cell_its_footprint; signoff's
        liberty, logic and arcs checks pass on it). No LEF has a Metal2 OBS, and ``make pinaccess`` finds
-       an access point for every pin at every placement phase. The input pins and ``make route-load``
-       are not built yet (plan:review:M4)
+       an access point for every pin at every placement phase and a Metal2 track of its own for every
+       input landing (tests/test_pinaccess.py). ``make route-load`` is not built yet (plan:review:M4)
    * - M5a
      - the 'tool:' arcs row followed from the CCD's own vectors, which released one input with CLK's
        fall
@@ -300,7 +302,7 @@ netlists.
      - reserve a route's coupling on every Metal2 track over N
      - half: ``make crossing`` (ifdyn/crossing.py, signoff/ifdyn_crossing.toml, in ``make test``) draws
        a Metal2 wire on every platform track over N of the SFLD and DPD OR16, extracts it and runs the
-       fs keeper hold with every wire falling at CLK's rise and at 150 ns: 0.641 V and 0.501 V against
+       fs keeper hold with every wire falling at CLK's rise and at 150 ns: 0.646 V and 0.506 V against
        0.10 V (reports/bench.md). The DYN.7 case waits for DYN.7 (plan:review:W2)
    * - W3
      - the 2-core budget does not close once ten cells are scaled from the measured steps

@@ -99,6 +99,17 @@ class Kit:
         """Rule value in nm (the layout's database unit), rounded to the nm."""
         return int(round(self.rule(name) * 1000))
 
+    def pitch_nm(self, layer):
+        """Routing pitch of a metal layer in the kit's technology LEF, in nm."""
+        text = self.path("tech_lef").read_text(errors="replace")
+        block = re.search(rf"^LAYER\s+{re.escape(layer)}\s*$(.*?)^END\s+{re.escape(layer)}\s*$", text, re.M | re.S)
+        if not block:
+            raise KitError(f"layer {layer} missing from the kit's technology LEF {self.paths['tech_lef']}")
+        pitch = re.search(r"^\s*PITCH\s+([\d.]+)(?:\s+[\d.]+)?\s*;", block.group(1), re.M)
+        if not pitch:
+            raise KitError(f"layer {layer} has no PITCH in {self.paths['tech_lef']}")
+        return int(round(float(pitch.group(1)) * 1000))
+
     @property
     def grid_nm(self):
         return self.nm("grid")

@@ -40,6 +40,63 @@ def macro(lef_text):
     return names[0], round(float(size.group(1)) * 1000), signals
 
 
+def input_rects(lef_text):
+    """{pin: [(x0, y0, x1, y1) nm]} of the MACRO's signal inputs (not CLOCK, POWER or GROUND)."""
+    pins = re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", lef_text, re.M | re.S)
+    out = {}
+    for name, body in pins:
+        if not re.search(r"DIRECTION\s+INPUT", body) or re.search(r"USE\s+(CLOCK|POWER|GROUND)", body):
+            continue
+        rects = []
+        for line in re.findall(r"^\s*RECT\b.*$", body, re.M):
+            m = re.fullmatch(r"\s*RECT\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s*;\s*", line)
+            if not m:
+                raise PinAccessError(f"pin {name}: unparsed line {line.strip()!r}")
+            rects.append(tuple(round(float(v) * 1000) for v in m.groups()))
+        if not rects:
+            raise PinAccessError(f"pin {name} has no RECT")
+        out[name] = rects
+    if not out:
+        raise PinAccessError("no signal input pin")
+    return out
+
+
+def landing_faults(lef_text, pitch, via_w, via_h, grid=GRID_NM):
+    """Placements at which the input pins cannot each take a Via1 centred on its own vertical track.
+
+    A via's Metal1 (via_w along the track's normal, via_h along it) must lie inside one of the pin's
+    rectangles. The cell is placed at every phase on the grid, unflipped and flipped in x. Returns
+    [(phase, flipped, pin)] of the pins left without a track."""
+    _, width, _ = macro(lef_text)
+    pins = input_rects(lef_text)
+    faults = []
+    for phase in range(0, pitch, grid):
+        for flipped in (False, True):
+            candidates = {}
+            for pin, rects in pins.items():
+                xs = set()
+                for x0, y0, x1, y1 in rects:
+                    if flipped:
+                        x0, x1 = width - x1, width - x0
+                    if y1 - y0 < via_h:
+                        continue
+                    lo, hi = x0 + via_w / 2, x1 - via_w / 2
+                    k = -(-(lo + phase) // pitch)
+                    while k * pitch - phase <= hi:
+                        xs.add(k * pitch - phase)
+                        k += 1
+                candidates[pin] = sorted(xs)
+            # Distinct tracks: points to intervals, fewest choices first along x.
+            used = set()
+            for pin in sorted(candidates, key=lambda p: (candidates[p][-1] if candidates[p] else -1, p)):
+                free = [x for x in candidates[pin] if x not in used]
+                if not free:
+                    faults.append((phase, flipped, pin))
+                    continue
+                used.add(free[0])
+    return faults
+
+
 def placements(width_nm):
     """(x, y, orientation) of every phase on the grid, in both row orientations, one cell apart."""
     step = width_nm + 2 * TRACK_PITCH_NM
@@ -117,6 +174,27 @@ def run(lef, folder):
             "no_access": stats["stdCellPinNoAp"], "messages": messages}
 
 
+def platform_pitch():
+    """Metal2 x pitch of the platform's make_tracks.tcl, in nm."""
+    path = PLATFORM / "make_tracks.tcl"
+    if not path.is_file():
+        raise PinAccessError(f"platform file missing: {path}")
+    m = re.search(r"^make_tracks\s+Metal2\b.*?-x_pitch\s+([\d.]+)", path.read_text(), re.M)
+    if not m:
+        raise PinAccessError(f"{path}: no Metal2 x pitch")
+    return round(float(m.group(1)) * 1000)
+
+
+def landings(lef):
+    """Landing faults of one LEF on the platform's Metal2 tracks and on the kit LEF's pitch."""
+    from .kit import Kit
+    kit = Kit()
+    via_w = kit.nm("V1.a") + 2 * kit.nm("V1.c1")
+    via_h = kit.nm("V1.a") + 2 * kit.nm("V1.c")
+    text = Path(lef).read_text()
+    return {pitch: landing_faults(text, pitch, via_w, via_h) for pitch in sorted({platform_pitch(), kit.pitch_nm("Metal2")})}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("lefs", nargs="+")
@@ -126,7 +204,8 @@ def main(argv=None):
     for lef in a.lefs:
         try:
             r = run(lef, Path(a.out) / Path(lef).stem)
-        except PinAccessError as e:
+            faults = landings(lef)
+        except (PinAccessError, OSError) as e:
             print(f"ifdyn.pinaccess: {e}", file=sys.stderr)
             return 2
         verdict = "PASS" if r["no_access"] == 0 and not r["messages"] else "FAIL"
@@ -136,6 +215,13 @@ def main(argv=None):
               f"{r['no_access']} without an access point")
         for m in r["messages"][:10]:
             print(f"    {m}")
+        for pitch, found in faults.items():
+            verdict = "FAIL" if found else "PASS"
+            failed |= bool(found)
+            print(f"{verdict} {r['cell']}: input landings on {pitch / 1000:g} um Metal2 tracks, "
+                  f"{len(found)} pin placements without a track of their own")
+            for phase, flipped, pin in found[:5]:
+                print(f"    {pin} at phase {phase} nm{' flipped' if flipped else ''}")
     return 1 if failed else 0
 
 

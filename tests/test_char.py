@@ -210,7 +210,7 @@ def test_clk_decks_follow_the_side_state(tmp_path):
     (tmp_path / "x.spice").write_text(netlist.spice(ccd))
     held, every = states.scenarios(ccd, "A0_N")
     deck = "\n".join(core.clk_deck(ccd, held, "tt", tmp_path / "x.spice")).lower()
-    assert "va0_n a0_n 0 pwl(0 0 " in deck and "va1_n a1_n 0 pwl(0 {vdd} 9.1" in deck
+    assert "va0_n a0_n 0 pwl(0 0 " in deck and "va1_n a1_n 0 pwl(0 {vdd} 1.1105e-08" in deck
     deck = "\n".join(core.clk_deck(ccd, every, "tt", tmp_path / "x.spice")).lower()
     assert all(f"v{p.lower()} {p.lower()} 0 pwl(0 0)" in deck for p in ccd.inputs)
     sfld = by_name(CELL)

@@ -85,3 +85,19 @@ def test_generator_wrong_kit_name(tmp_path):
     p, files, old = _build(tmp_path, os.environ["PDK_ROOT"], "--kit", "nokit")
     assert p.returncode == 2 and "unknown kit 'nokit'" in p.stderr
     assert files == ["cells/ifdyn_sfld_or8_1.spice"]
+
+
+def test_metal_pitch_from_the_tech_lef(kit):
+    assert kit.pitch_nm("Metal2") == 480
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("LAYER Metal2", "LAYER MetalX").replace("END Metal2", "END MetalX"), "missing"),
+    (lambda t: t.replace("PITCH\t\t0.48 ;", "PITCH ;"), "no PITCH")])
+def test_garbled_tech_lef_fails(tmp_path, kit, edit, message):
+    text = kit.path("tech_lef").read_text()
+    edited = edit(text)
+    assert edited != text
+    k = Kit(root=str(fake_kit(tmp_path, {"tech_lef": edited})))
+    with pytest.raises(KitError, match=message):
+        k.pitch_nm("Metal2")

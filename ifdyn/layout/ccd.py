@@ -6,8 +6,9 @@ Three blocks, left to right:
       and a Metal1 track on level C1 runs from it to a pad on the EVAL/DIS line. The CLK pin is a pad on
       the CKP/CKN line on level L1.
   legs: PMOS  X | LEG0 | A | LEG1 | X | ... | LEG15 | X, in the NWell band. The X columns rise to the X bus
-      under the VDD rail, the A columns drop to the A bus on L1, and each gate drops to its pad, from which
-      its input pin runs down to the VSS rail's spacing. Nothing else lies in the legs' width.
+      under the VDD rail, the A columns drop to the A bus on L1, and each gate drops to its pad, on which
+      its input pin is a horizontal landing, alternate legs one level lower. Nothing else lies in the
+      legs' width.
   second stage: PMOS  VDD | PRE | N | KEEPA | KEEPY | VDD | INVP | Y
                 NMOS  VSS | CUTN0 | DIODE0 | A | DIODE1 | CUTN1 | VSS | MIRROR | N,  VSS | INVN | Y
       KEEPA and MIRROR share a poly line (A), INVP and INVN another (N). The diode gates are bridged over
@@ -184,8 +185,8 @@ class CcdLayout(DominoLayout):
         x["gE"] = max(x["cV1"] + max(cg(D["EVAL"], D["CKP"]), cg(D["DIS"], D["CKN"])),
                       x["gCK"] + D["CKP"].l // 2 + r.Gat_b + pc + e_off)
         x["cA1"] = x["gE"] + cg(D["DIS"])
-        # Legs: the first gate's pin keeps room for a Via1's Metal1 (V1.a, V1.c) at M1.b from cA1's riser.
-        pin_room = _snap(via_m1 // 2 + r.M1_b + hw, r.grid)
+        # Legs: the first input landing a Metal1 space from cA1's riser.
+        pin_room = _snap(r.landing // 2 + r.M1_b + hw, r.grid)
         first = cg(legs[0], D["EVAL"])
         x["cX0"] = max(x["gE"] + cg(D["EVAL"], legs[0]), x["cA1"] + pin_room - first)
         pcols = [_C("c", x["cB"], "CLKB"), _C("g", x["gCK"], dev=D["CKP"]), _C("c", x["cV1"], "VDD"),
@@ -306,14 +307,18 @@ class CcdLayout(DominoLayout):
         track(x["cA1"] - hw, x["drop"] + hw, L1)
         self.m1(x["drop"] - hw, C1, x["drop"] + hw, L1 + ma)
 
-        # Gates of the legs, their pads and pins.
-        for col in pcols:
-            if col.kind == "g" and col.dev.role == "leg":
-                d = col.dev
-                cy = L1 - r.M1_b - r.M1_c1 - r.Cnt_a
-                self.line(col.x, d.l, cy - r.Cnt_d, y["pb"] + d.w + r.Gat_c)
-                self.pad(col.x, d.l, col.x, cy)
-                self.pin(d.g, col.x - hw, t.rail_w // 2 + r.M1_b, col.x + hw, cy + r.Cnt_a + r.M1_c1)
+        # Gates of the legs, their pads and landings, alternate legs one level lower.
+        upper = L1 - r.M1_b - r.M1_c1 - r.Cnt_a
+        lower = upper - r.Cnt_a - 2 * r.M1_c1 - r.M1_b
+        if lower - r.M1_c1 < t.rail_w // 2 + r.M1_b:
+            raise ValueError(f"{c.name}: no room for the lower input level above the VSS rail")
+        legs_drawn = [col for col in pcols if col.kind == "g" and col.dev.role == "leg"]
+        for i, col in enumerate(legs_drawn):
+            d = col.dev
+            cy = upper if i % 2 == 0 else lower
+            self.line(col.x, d.l, cy - r.Cnt_d, y["pb"] + d.w + r.Gat_c)
+            self.pad(col.x, d.l, col.x, cy)
+            self.landing_pin(d.g, col.x, cy)
 
         # Clock block: CKP/CKN line up to the CLK line, its pad on L1 with the CLK pin; EVAL/DIS line with
         # its pad on C1 and CLKB's track.

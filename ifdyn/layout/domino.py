@@ -11,7 +11,8 @@ Floor plan, bottom to top:
   diode and its mirror
   NMOS band: legs (and diode, mirror fingers) in one strip of shared diffusion; the inverter's NMOS on its own
   N bus: Metal1 over the N contacts of the legs, out to the precharge, keeper and the inverter's gate
-  input pads: poly contacts, with the input pins on Metal1 running up to the VDD rail's spacing
+  input pads: poly contacts on two levels, alternate legs on the upper one; each input pin is a
+  horizontal Metal1 landing on its pad, one Metal2 pitch plus a Via1's Metal1 long
   keeper pad: the keeper's poly contact, tied to Y by a Metal1 track
   PMOS band: precharge (CLK), keeper (Y) and the inverter's PMOS (one or two fingers, joined by a poly
   bridge above the band) in one strip
@@ -44,8 +45,12 @@ class Rules:
     def __init__(self, kit):
         for key in ["Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.b", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d",
                     "Cnt.e", "Cnt.f", "Gat.d", "M1.a", "M1.b", "M1.c1", "M1.e", "NW.c", "pSD.c", "V1.a", "V1.c",
-                    "grid"]:
+                    "V1.c1", "grid"]:
             setattr(self, key.replace(".", "_"), kit.nm(key))
+        # An input landing holds a Via1 (endcaps along it) centred anywhere within one Metal2 pitch, so
+        # some vertical track crosses it at every placement phase. The kit LEF's 0.48 um pitch also
+        # covers the flow's 0.42 um tracks.
+        self.landing = _snap(kit.pitch_nm("Metal2") + self.V1_a + 2 * self.V1_c1, 2 * self.grid)
 
 
 def _snap(v, grid):
@@ -100,6 +105,8 @@ class DominoLayout:
         y["nbus1"] = y["nbus0"] + r.M1_a + 2 * r.grid * 4       # N bus 0.04 um wider than M1.a
         y["pad_c0"] = y["nbus1"] + r.M1_b + r.M1_c1              # input and gate pad contacts
         y["pad_m1"] = y["pad_c0"] + r.Cnt_a + r.M1_c1            # top of a pad's Metal1
+        y["pad2_c0"] = y["pad_m1"] + r.M1_b + r.M1_c1            # upper input level
+        y["pad2_m1"] = y["pad2_c0"] + r.Cnt_a + r.M1_c1
         y["kc0"] = y["pad_m1"] + r.M1_b                          # keeper pad contact = Y track
         y["pb"] = y["kc0"] + r.Cnt_a + r.Cnt_e                   # PMOS band bottom
         y["pin_top"] = t.height - t.rail_w // 2 - r.M1_b
@@ -225,6 +232,10 @@ class DominoLayout:
         pc = r.Cnt_a // 2 + r.Cnt_d        # half a poly pad
 
         self.draw_template(W)
+
+        # Input levels: the last leg low, beside the output stage, then alternating leftwards.
+        legs = [col for col in strip if col.kind == "g" and col.dev.role == "leg"]
+        self.upper = {col.dev.name: (len(legs) - 1 - i) % 2 == 1 for i, col in enumerate(legs)}
 
         # NMOS strip of the legs (and DIODE, MIRROR).
         self.strip_activ(strip, y["nb"])
@@ -364,19 +375,27 @@ class DominoLayout:
 
     # Family hooks: the footless cell has none of these parts.
     def strip_gate(self, col, y):
-        """A leg: gate from below the band (Gat.c) up to its pad; the pin runs up to pin_top. A diode or
-        mirror gate: from the poly bridge under the band to Gat.c above it."""
+        """A leg: gate from below the band (Gat.c) up to its pad on its input level, the pin a landing
+        centred on the gate. A diode or mirror gate: from the poly bridge under the band to Gat.c above
+        it."""
         r, d = self.r, col.dev
         if d.role in ("diode", "mirror"):
             self.box("GatPoly.drawing", col.x - d.l // 2, y["fbus0"] - r.Cnt_d, col.x + d.l // 2, y["nt"] + r.Gat_c)
             return
         if d.role != "leg":
             raise ValueError(f"{self.c.name}: no drawing for a {d.role} gate in the strip")
-        hw, pc = r.M1_a // 2, r.Cnt_a // 2 + r.Cnt_d
-        self.box("GatPoly.drawing", col.x - d.l // 2, y["nb"] - r.Gat_c, col.x + d.l // 2, y["pad_c0"])
-        self.box("GatPoly.drawing", col.x - pc, y["pad_c0"] - r.Cnt_d, col.x + pc, y["pad_c0"] + r.Cnt_a + r.Cnt_d)
-        self.cont(col.x, y["pad_c0"])
-        self.pin(d.g, col.x - hw, y["pad_c0"] - r.M1_c1, col.x + hw, y["pin_top"])
+        pc = r.Cnt_a // 2 + r.Cnt_d
+        c0 = y["pad2_c0"] if self.upper[d.name] else y["pad_c0"]
+        self.box("GatPoly.drawing", col.x - d.l // 2, y["nb"] - r.Gat_c, col.x + d.l // 2, c0)
+        self.box("GatPoly.drawing", col.x - pc, c0 - r.Cnt_d, col.x + pc, c0 + r.Cnt_a + r.Cnt_d)
+        self.cont(col.x, c0)
+        self.landing_pin(d.g, col.x, c0)
+
+    def landing_pin(self, name, x, c0):
+        """An input pin: a horizontal landing on the pad contact at (x, c0), centred on it."""
+        r = self.r
+        half = r.landing // 2
+        self.pin(name, x - half, c0 - r.M1_c1, x + half, c0 + r.Cnt_a + r.M1_c1)
 
     def draw_foot(self, strip, o, y):
         pass

@@ -5,9 +5,9 @@ Strip, left to right, a partition after another: mirror fingers between alternat
 VSS | DIODEp | Fp, the partition's legs, Fp | FEEDBACKp | VSS. The closing VSS column opens the next
 partition's mirror. Each foot bus Fp runs under its own legs only.
 
-Y reaches the feedback gates over poly because Metal1 has no free track across the legs: their pins fill
-the upper half and the N and foot buses the lower. The line runs above every gate end of the output
-stage by Gat.b and below the NWell tap by Gat.d, and the keeper's gate, which is Y, rises to meet it."""
+Y reaches the feedback gates over poly, which keeps Metal1 across the legs to the N and foot buses and
+the input landings. The line runs above every gate end of the output stage by Gat.b and below the NWell
+tap by Gat.d, and the keeper's gate, which is Y, rises to meet it."""
 from .domino import Col, DominoLayout
 
 

@@ -7,23 +7,37 @@ are active low and may take any level while CLK is low (its EVAL is off then); i
 fall.
 
 Figures below come from the runs named in reports/bench.md (extracted netlists, Y on four sg13g2_inv_1,
-50 ps edges), unless a schematic sweep is named.
+50 ps edges), unless a schematic sweep is named. Figures away from the sign-off's own points (tt 25 C, ss -40 C
+and ss 125 C) are from the run before the input landings were drawn, which moved the others by up to 4 %.
 
 ## Operating range
 
 | cell | evaluates within the CLK-to-Y limit at | does not |
 |---|---|---|
-| ifdyn_sfld_or8_1 | tt 1.2 V 25 C (0.13 ns), ss 1.08 V at -40 C and 125 C (0.20 ns) | |
-| ifdyn_sfld_or16_1 | tt 1.2 V 25 C (0.15 ns), ss 1.08 V at -40 C and 125 C (0.25 ns) | |
-| ifdyn_dfd_or8_1 | tt 1.2 V from about 0 C up (0.53 ns at 0 C, 0.46 ns at 25 C); ss 1.08 V from about 115 C up (0.97 ns at 115 C, 0.90 ns at 125 C) | ss 1.08 V below about 115 C: 1.02 ns at 110 C, 3.1 ns at 25 C, 6.3 ns at 0 C, no evaluation within 10 ns at -20 C and -40 C; tt at -40 C (0.71 ns) |
-| ifdyn_ccd_or16_1 | tt 1.2 V 25 C (0.46 ns), ss 1.08 V at -40 C (0.77 ns) and 125 C (0.80 ns), each with the input held through precharge, the slower case | |
-| ifdyn_dpd_or16_1 | tt 1.2 V at 125 C (0.46 ns) | tt below about 110 C: 0.54 ns at 85 C, 0.74 ns at 25 C, 0.86 ns at 0 C, 1.16 ns at -40 C; ss 1.08 V at every temperature: 1.48 ns at 125 C, 2.19 ns at 85 C, no evaluation within 10 ns at 0 C and -40 C |
+| ifdyn_sfld_or8_1 | tt 1.2 V 25 C (0.13 ns), ss 1.08 V at -40 C and 125 C (0.21 ns) | |
+| ifdyn_sfld_or16_1 | tt 1.2 V 25 C (0.16 ns), ss 1.08 V at -40 C and 125 C (0.26 ns) | |
+| ifdyn_dfd_or8_1 | tt 1.2 V from about 0 C up (0.53 ns at 0 C, 0.47 ns at 25 C); ss 1.08 V from about 115 C up (0.97 ns at 115 C, 0.92 ns at 125 C) | ss 1.08 V below about 115 C: 1.02 ns at 110 C, 3.1 ns at 25 C, 6.3 ns at 0 C, no evaluation within 10 ns at -20 C and -40 C; tt at -40 C (0.71 ns) |
+| ifdyn_ccd_or16_1 | tt 1.2 V 25 C (0.48 ns), ss 1.08 V at -40 C (0.80 ns) and 125 C (0.82 ns), each with the input held through precharge, the slower case | |
+| ifdyn_dpd_or16_1 | tt 1.2 V at 125 C (0.46 ns) | tt below about 110 C: 0.54 ns at 85 C, 0.75 ns at 25 C, 0.86 ns at 0 C, 1.16 ns at -40 C; ss 1.08 V at every temperature: 1.51 ns at 125 C, 2.19 ns at 85 C, no evaluation within 10 ns at 0 C and -40 C |
 
 The ss -40 C row of the DFD and both CLK-to-Y rows of the DPD stand in signoff/pending
 (`ifdyn:spec:dfd_or8_clk_to_y_ss`, `ifdyn:spec:dpd_or16_clk_to_y_tt`, `ifdyn:spec:dpd_or16_clk_to_y_ss`).
 Every other cell-limit row passes for all five cells: precharge, DC input noise and the fs keeper hold.
 The footless OR16 is the SFLD generator at fan-in 16 with the OR8's sizes; it joined the library so that
 the CCD has an extracted footless cell of its fan-in to be compared with.
+
+## Input pins
+
+Every data input is a horizontal Metal1 landing on its gate's poly contact, 0.77 um by 0.26 um. The
+length is the kit LEF's Metal2 pitch (0.48 um) plus a Via1's Metal1 with its endcaps (0.29 um), so a
+Via1 centred on a vertical Metal2 track fits on every landing at every placement phase, on the flow's
+0.42 um tracks as well. Neighbouring legs are 0.51 um apart in the domino cells and 0.57 um in the CCD,
+less than a landing, so alternate legs have their pad and landing on a second level 0.44 um away (above
+in the domino cells, below in the CCD). The via centres that fit on neighbouring landings then never
+share a track, and each input has a track of its own. In the domino cells the last leg, beside the
+output stage, is on the lower level. `make pinaccess` checks the landings on both pitches besides
+OpenROAD's pin access. The first OR16 pins were 0.16 um strips, on which a Via1's Metal1 does not fit,
+so the router reached them with wrong-way jogs.
 
 ## ifdyn_sfld_or8_1
 
@@ -106,8 +120,8 @@ gated by Y). N, the precharge, the keeper and the output inverter are shared.
   was 0.35 to 0.60 ns, past the 0.25 ns limit, because N carries all sixteen legs and every partition's
   mirror.
 - Every PMOS finger is at most 0.73 um. Y reaches the four FEEDBACK gates over a poly line along the top
-  of the cell, since the input pins and the N and foot buses leave no Metal1 track across the legs, and
-  that line must clear the output stage's gate ends by Gat.b. The line is 21.7 um of 0.13 um GatPoly
+  of the cell, which keeps Metal1 across the legs to the N and foot buses and the input landings. The
+  line must clear the output stage's gate ends by Gat.b. The line is 21.7 um of 0.13 um GatPoly
   from the keeper to the farthest FEEDBACK gate, about 1.2 kOhm at the kit's 7 Ohm/sq for silicided poly
   (rsh_rsil), which with a few fF of gate and line adds picoseconds to FEEDBACK's turn-on. This is a hand
   estimate: signoff extracts the cell's capacitance only, not its wire resistance.
@@ -133,7 +147,7 @@ carries the drains of all sixteen legs and of every partition's mirror. Partitio
 therefore costs speed and energy in SG13G2 at 1.2 V rather than saving them, and the DPD OR16 misses
 CLK to Y at tt and at ss. Both rows stand in signoff/pending with their figures.
 
-Extracted (reports/bench.md): CLK to Y 0.738 ns at tt and 1.48 ns at ss 125 C; precharge 0.200 ns at
+Extracted (reports/bench.md): CLK to Y 0.751 ns at tt and 1.51 ns at ss 125 C; precharge 0.206 ns at
 ss; DC input noise 0.724 V at tt and 0.633 V at ss; keeper hold margin 0.589 V at fs.
 
 
@@ -267,12 +281,14 @@ capacitance for part of the swing, so it bounds the figure from above.
 
 ifdyn/layout/ccd.py draws three blocks side by side (its docstring has the floor plan): the clock
 inverter with EVAL and DIS, whose gates share poly lines across both bands; the sixteen PMOS legs in
-the NWell band, with the X bus under the VDD rail, the A bus below the band, and each input pin running
-down from its gate's pad; and the second stage. A is carried from the legs to the second stage on
+the NWell band, with the X bus under the VDD rail, the A bus below the band, and each input pin a
+landing on its gate's pad; and the second stage. A is carried from the legs to the second stage on
 Metal1 levels between the bands, N and Y on others, and CLK reaches PRE over one poly line above the
 PMOS band, which every device under it (at most 0.7 um wide) clears by Gat.b. A contact column beside a
 gate narrower than its diffusion stands off by the notch distance (Gat.d to the gate's poly end), which
-sets the pitch of the 0.15 um legs and widened the cell from 13.92 to 14.88 um (30 devices). A cut and
+sets the pitch of the 0.15 um legs and widened the cell from 13.92 to 14.88 um (30 devices). The input
+landings (below) widened it again to 15.84 um, since the first and last landing keep a Metal1 space
+from the A riser and the A drop. A cut and
 its diode finger share an uncontacted diffusion, so the generator requires them to be equally wide.
 `make pinaccess` finds an access point for every pin at every placement phase.
 

@@ -18,7 +18,7 @@ family and fan-in has its own `cell_footprint` (`sfld_or8`, `sfld_or16`, `dfd_or
 
 | group | arcs and figures | how |
 |---|---|---|
-| CLK to Y | cell_rise, rise_transition, cell_fall, fall_transition | Y rises with CLK and falls with it, in each side state that ifdyn/char/states.py lists for the cell, and the worst over them is kept. A footless or diode-footed cell: one input asserts on CLK's ramp, the others assert 6 ns into evaluation, and every input is released on CLK's falling ramp (the slowest fall); a second table releases the one input alone. The CCD: one input is held asserted from the start, through precharge (the slowest rise), the others assert in evaluation and all sixteen are released with CLK; a second table holds all sixteen throughout. |
+| CLK to Y | cell_rise, rise_transition, cell_fall, fall_transition | Y rises with CLK and falls with it, in each side state that ifdyn/char/states.py lists for the cell, and the worst over them is kept. A footless or diode-footed cell: one input asserts on CLK's ramp, the others assert 8 ns into evaluation, and every input is released on CLK's falling ramp (the slowest fall); a second table releases the one input alone. The CCD: one input is held asserted from the start, through precharge (the slowest rise), the others assert in evaluation and all sixteen are released with CLK; a second table holds all sixteen throughout. |
 | CLK energy | internal_power of Y related to CLK: rise_power, fall_power | From the first side state of each class, the one the vectors hold. VDD's energy from CLK's rise until the later inputs assert, less the evaluated state's leakage and the load's C VDD^2, and from CLK's fall to the end, less the precharged state's leakage. Each leakage is the mean over the last 0.5 ns of its window |
 | A to Y | cell_rise, rise_transition, each input | The cell precharges, CLK rises, and the input asserts 4.85 ns later with the others at rest. One pin a class of identical legs is simulated (every leg of the present cells is alike), and every pin of the class gets its table. |
 | leakage | three states: precharge, evaluation hold, evaluated | DC operating point, N started high; N must lie within 10 % of VDD of its rail in each state |
@@ -33,7 +33,9 @@ Every point is checked for settling before its figures are taken. Y must lie wit
 rail where each leakage window starts (and at the end of an A-to-Y point), and the mean supply power of
 the two halves of that window, times the window the leakage is subtracted over, must agree within 1 % of
 the point's energy plus 5 aJ. A point that fails, or a negative internal energy, stops the cell with a
-message that names the cell, the arc, the side state and the point.
+message that names the cell, the arc, the side state and the point. The CLK tables' evaluation window
+was 6 ns until the input landings were drawn. The DPD OR16 at ss then failed this check at its slowest
+point (a drift of 0.148 fJ against the 0.125 fJ allowed), and the window is now 8 ns.
 
 Each cell has a budget of runs a corner: 25 a class for A to Y, 25 a class and side state for CLK to Y
 (two states a class in every present cell), three leakage states and one capacitance run a pin (87 for

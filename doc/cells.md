@@ -295,8 +295,8 @@ its diode finger share an uncontacted diffusion, so the generator requires them 
 ### Against the footless OR16 and the kit's tree
 
 Extracted, at tt (reports/ccd_energy.md, `make energy`): the CCD's own energy a cycle, its VDD and its
-CLK pin with the four loads on their own supply, is 60.2 fJ, 1.50 times the kit's tree of four
-sg13g2_nor4_1 into sg13g2_nand4_1 (40.1 fJ) and 1.24 times the footless OR16 (48.7 fJ), at 4.9 times the
+CLK pin with the four loads on their own supply, is 61.2 fJ, 1.52 times the kit's tree of four
+sg13g2_nor4_1 into sg13g2_nand4_1 (40.1 fJ) and 1.23 times the footless OR16 (49.9 fJ), at 5.1 times the
 tree's delay. It leaks 0.20 nW in evaluation hold (DC operating point), 0.22 times the tree. The
 held-input sizes cut its energy a cycle by 11 fJ (64.0 against 75.0 fJ on the bench of the table above).
 The schematic sweep (reports/ccd_sizing.md) puts the chosen point at 1.08 times the tree. The extracted

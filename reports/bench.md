@@ -78,7 +78,7 @@ study configuration's row above.
 reports/ccd_energy.md gives the energy and hold leakage of the CCD and footless OR16 against the kit's
 tree of four sg13g2_nor4_1 into sg13g2_nand4_1 (`make energy`, extracted, tt), with the definitions and
 the run that made it. In that run the CCD's own energy a cycle (its VDD and its CLK pin, the loads on
-their own supply) is 1.50 times the tree's and the footless OR16's is 1.21 times. The CCD is the
+their own supply) is 1.52 times the tree's and the footless OR16's is 1.24 times. The CCD is the
 library's cell for static inputs that may change while CLK is low, not its least-energy OR: for
 monotonic inputs the footless OR16 is cheaper and about three times faster.
 

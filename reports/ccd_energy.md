@@ -12,8 +12,8 @@ We compare the CCD and SFLD OR16 cells with the kit's OR16 tree (four sg13g2_nor
 
 | design | CLK or A0 to Y (ns) | VDD (fJ) | CLK (fJ) | own energy (fJ) | with four loads (fJ) | idle cycle, own (fJ) | idle CLK part (fJ) | hold leakage (nW) | own energy / tree | delay / tree | leakage / tree |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ifdyn_ccd_or16_1 | 0.441 | 54.46 | 5.75 | 60.21 | 74.21 | 9.88 | 5.56 | 0.204 | 1.50 | 4.91 | 0.22 |
-| ifdyn_sfld_or16_1 | 0.152 | 45.60 | 3.08 | 48.68 | 61.21 | 2.22 | 2.22 | 0.246 | 1.21 | 1.70 | 0.27 |
+| ifdyn_ccd_or16_1 | 0.455 | 55.33 | 5.85 | 61.19 | 75.20 | 9.96 | 5.66 | 0.204 | 1.52 | 5.06 | 0.22 |
+| ifdyn_sfld_or16_1 | 0.157 | 46.85 | 3.08 | 49.93 | 62.48 | 2.22 | 2.22 | 0.246 | 1.24 | 1.75 | 0.27 |
 | kit tree (4 sg13g2_nor4_1, sg13g2_nand4_1) | 0.090 | 40.14 | 0.00 | 40.14 | 54.39 | 0.00 | 0.00 | 0.914 | 1.00 | 1.00 | 1.00 |
 
 ## CLK pin
@@ -22,7 +22,7 @@ In an idle cycle the CLK part must lie within 20 % of the CLK pin capacitance in
 
 | cell | idle CLK part (fJ) | Liberty CLK capacitance (fF) | C VDD^2 (fJ) | ratio |
 |---|---|---|---|---|
-| ifdyn_ccd_or16_1 | 5.56 | 3.87 | 5.57 | 1.00 |
+| ifdyn_ccd_or16_1 | 5.66 | 3.94 | 5.67 | 1.00 |
 | ifdyn_sfld_or16_1 | 2.22 | 1.54 | 2.22 | 1.00 |
 
 ## Hand check
@@ -31,4 +31,4 @@ In an idle cycle the CLK part must lie within 20 % of the CLK pin capacitance in
 
 ## Run
 
-Made by `python -m ifdyn.studies.energy --out build/studies/ccd_energy.md`, the study step of `make energy`, at commit cd5348b.
+Made by `python -m ifdyn.studies.energy --out build/studies/ccd_energy.md`, the study step of `make energy`, at commit de9a514 with changes in the work tree.

@@ -9,7 +9,7 @@ VENV_PY := $(VENV)/bin/python
 REQUIREMENTS := tests/requirements.txt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds spice cdl verilog lib lef benches views drawn signoff study energy pinaccess pinsweep crossing test pytest update clean
+.PHONY: all gds spice cdl verilog lib lef benches views drawn signoff study energy pinaccess pinsweep crossing route-load test pytest update clean
 all: views lib drawn
 
 gds:
@@ -44,6 +44,12 @@ signoff: views lib
 pinaccess: $(CELLS:%=pinaccess-%)
 pinaccess-%: lef
 	$(PY) -m ifdyn.pinaccess --out build/pinaccess build/lef/$*.lef
+
+# Every cell routed in a block through ORFS against the kit's static trees, at 40 % and 55 % core utilisation
+# (reports/route_load.md). The runs share ROUTE_LOAD_CORES. Not part of make test, whose budget it does not fit.
+ROUTE_LOAD_CORES ?= $$(nproc)
+route-load: gds
+	$(PY) -m ifdyn.routeload run --cores $(ROUTE_LOAD_CORES) --cells $(CELLS)
 
 # Energy and hold leakage of the OR16 cells against the kit's tree, on extracted netlists (tt).
 ENERGY_CELLS := ifdyn_ccd_or16_1 ifdyn_sfld_or16_1 sg13g2_nor4_1 sg13g2_nand4_1 sg13g2_inv_1

@@ -242,11 +242,15 @@ netlists.
        a clock pin, no footprints
      - high
      - Metal2 open, routable pins, CLK a clock pin with edge arcs, a footprint per family and fan-in
-     - half: lib/ gives CLK ``clock : true``, edge arcs to Y and a footprint a family and fan-in
+     - lib/ gives CLK ``clock : true``, edge arcs to Y and a footprint a family and fan-in
        (tests/test_char.py::test_clk_is_a_clock_pin_with_edge_arcs_and_each_cell_its_footprint; signoff's
        liberty, logic and arcs checks pass on it). No LEF has a Metal2 OBS, and ``make pinaccess`` finds
        an access point for every pin at every placement phase and a Metal2 track of its own for every
-       input landing (tests/test_pinaccess.py). ``make route-load`` is not built yet (plan:review:M4)
+       input landing (tests/test_pinaccess.py). ``make route-load`` (ifdyn/routeload.py, run outside
+       ``make test``; tests/test_routeload.py) routes the block of every library cell to 0 violations at
+       40 % and 55 % with no CTS cell on a domino output and no swap, beside the kit's static trees
+       (reports/route_load.md). The kit DRC finds nothing on 6_final.gds outside its global density
+       rules, which no unfilled block meets (plan:block:kit-density)
    * - M5a
      - the 'tool:' arcs row followed from the CCD's own vectors, which released one input with CLK's
        fall

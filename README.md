@@ -5,9 +5,11 @@ abut sg13g2_stdcell. Built so far: the row template, ifdyn_sfld_or8_1, ifdyn_sfl
 ifdyn_dfd_or8_1, ifdyn_dpd_or16_1 and ifdyn_ccd_or16_1 (GDS, LEF, SPICE, CDL, Verilog), the cell-limit
 testbenches that signoff runs on their extracted netlists (benches/, results in reports/bench.md,
 operating ranges in doc/cells.md), OpenROAD's pin access on every cell at every placement phase
-(`make pinaccess`), and the energy and hold leakage of the CCD and footless OR16 against the kit's
-OR16 tree on extracted netlists (`make energy`, reports/ccd_energy.md), and Liberty at tt and ss from the
-project's characteriser (`make lib`, lib/, doc/liberty.md). The plan's other cells, decks, Liberty
+(`make pinaccess`), the energy and hold leakage of the CCD and footless OR16 against the kit's
+OR16 tree on extracted netlists (`make energy`, reports/ccd_energy.md), Liberty at tt and ss from the
+project's characteriser (`make lib`, lib/, doc/liberty.md), and a routing-load block of every cell
+against the kit's static trees through OpenROAD-flow-scripts (`make route-load`, reports/route_load.md,
+run outside `make test`). The plan's other cells, decks, Liberty
 constraints and energy, and block stand in signoff/pending.
 
 ## Set-up

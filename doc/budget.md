@@ -34,6 +34,14 @@ corner. Cutting the CLK bench to the first and last pin of each class took the l
 21 seconds in all). The every-pin sweep that checks that cut costs 205 s, once at tt. The noise bench
 sets every input at once, so it has no pin loop to cut.
 
+`make route-load` runs outside CI. Its four ORFS runs (the domino block and the static reference at
+40 % and 55 %) and their kit DRC took 6 minutes on 8 threads (reports/route_load.md, commit 0111e56,
+two threads a run). On one thread a run, as on the 2-core machine, each took 336 to 374 s in ORFS and
+83 to 94 s in the kit DRC (the runner's clock, the pass of the same netlists on 4 threads that preceded
+it), so two at a time need about 15 minutes. With the ten-cell projection of 50 minutes that passes the
+60, so the report is committed with the run that made it and the runner's tests (tests/test_routeload.py,
+under a second, read fixtures only) run in pytest.
+
 The sizing sweeps (`python -m ifdyn.studies.dpd_sizing`, 49 points, 10 min 18 s on 4 jobs, and
 `python -m ifdyn.studies.ccd_sizing`, 52 points, 14 min 19 s on 3 jobs, each point of 7 ngspice runs on
 8 cores) are design studies and are not run in CI.

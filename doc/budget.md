@@ -3,36 +3,47 @@
 The limit is the specification's: CI ends within 60 minutes on a 2-core machine, which the plan splits
 into at most 15 minutes serial and 80 core-minutes parallel (architecture section 8). The measured column
 is read from the timestamps of one whole `bash .ci/run` on a clean clone under `taskset -c 0,1`, with
-build/venv made from nothing and an empty HOME: 2026-12-23, commit c9653d1 (the repairs of issue 17),
-exit 0, 25 minutes 30 seconds. Steps run in the specification's order, the central cells first. The
-crossing bench joined in commit 567e8a5, whose run, timed the same way, took 25 minutes 44 seconds
-(exit 0); its row is read from that run.
+build/venv made from nothing and an empty HOME: 2026-12-23, commit 8500885 (issue 18, with the input
+landings), exit 0, 37 minutes 56 seconds. Steps run in the specification's order, the central cells
+first. The previous column is the run of commit 567e8a5 timed the same way (25 minutes 44 seconds).
+
+The machine ran about 1.2 times slower than for the previous run: the steps whose code did not change
+(pytest, signoff's arcs, the pin sweep, the crossing bench) took 1.15 to 1.27 times as long. Two steps
+grew for reasons of their own:
+- Pin access. OpenROAD takes about three times as long on the landings as on the old 0.16 um strips
+  (ifdyn_sfld_or8_1 alone, one thread, 168 placements: 105 s against 36 s with the LEF of 2cea954).
+- Characterisation. The CLK tables now run 8 ns of evaluation before the later inputs, not 6 ns,
+  because the DPD OR16 at ss did not settle in 6 ns (doc/liberty.md).
 
 The ten-cell column projects each step to the plan's ten library cells (SFLD OR4, OR8 and OR16, DFD OR8
 and OR16, DPD OR16, CCD OR16, footed OR8, footed AND3, dual-rail XOR2: 99 data inputs against 64 now).
 Each step is scaled by what drives it, as the table says. The characterisation count assumes three leg
 classes for the AND3 and two for the XOR2, and one for every OR.
 
-| step | what it runs | measured, 5 cells, 2 cores | scaled by | projected, 10 cells, 2 cores |
-|---|---|---|---|---|
-| pytest, build/venv made first | kit, template, views, kit LVS, bench decks on stand-in cells, energy and hold checks on the schematic, characteriser, vectors, bad input, pin access on the boxed-CLK case | 145 s | families, 4 to 7: x1.5 | 220 s |
-| make views, `signoff extract` | 5 cells, 15 bench decks | 2 s | cells: x2 | 4 s |
-| make lib | ifdyn/char at tt and ss, 459 ngspice runs a corner, cells in parallel | 503 s (tt 256 s, ss 247 s) | runs a corner, 459 to about 1114: x2.43 | 1222 s |
-| make pinaccess | OpenROAD pin access, 168 placements a cell | 237 s | pins, 74 to 119: x1.6 | 380 s |
-| signoff run signoff/ifdyn.toml | drawn checks, logic, rebuilt, liberty, arcs (476 items) and spec (CLK bench on the first and last pin of each class at tt, ss 125 C and ss -40 C; noise at tt and ss) | 423 s (arcs 423 s and spec 387 s side by side) | arcs by inputs x1.55, spec by pins benched x2.4, half the core-seconds each | 836 s |
-| make pinsweep | the CLK bench on every pin at tt, and on the bench's pins, 10 ngspice runs | 205 s | inputs: x1.55 | 318 s |
-| signoff run signoff/ifdyn_study.toml | drawn checks and the fs keeper hold | 5 s | cells: x2 | 10 s |
-| make crossing | the OR16 crossing structures, signoff's drawn checks on them and the fs hold with every Metal2 track over N driven | 11 s | OR16 cells: x1 (the DFD OR16 would add one) | 17 s |
-| make energy | 8 ngspice runs, the OR16 cells against the kit tree | 9 s | fixed | 9 s |
-| make test in all | | 1529 s (25 min 30 s); 1544 s with the crossing bench | | 3016 s (50 min) |
+| step | what it runs | previous, 567e8a5 | measured, 8500885, 5 cells, 2 cores | scaled by | projected, 10 cells, 2 cores |
+|---|---|---|---|---|---|
+| pytest, build/venv made first | kit, template, views, kit LVS, bench decks on stand-in cells, energy and hold checks on the schematic, characteriser, vectors, bad input, pin access on the boxed-CLK case, landings, route-load reader | 145 s | 178 s | families, 4 to 7: x1.5 | 267 s |
+| make views, `signoff extract` | 5 cells, 15 bench decks | 2 s | 4 s | cells: x2 | 8 s |
+| make lib | ifdyn/char at tt and ss, 459 ngspice runs a corner, cells in parallel | 503 s | 703 s (tt 380 s, ss 323 s) | runs a corner, 459 to about 1114: x2.43 | 1708 s |
+| make pinaccess | OpenROAD pin access, 168 placements a cell, and the landing check | 237 s | 595 s | pins, 74 to 119: x1.6 | 952 s |
+| signoff run signoff/ifdyn.toml | drawn checks, logic, rebuilt, liberty, arcs (476 items) and spec (CLK bench on the first and last pin of each class at tt, ss 125 C and ss -40 C; noise at tt and ss) | 423 s | 521 s (arcs 472 s beside spec) | arcs by inputs x1.55, spec by pins benched x2.4, half the core-seconds each | 1030 s |
+| make pinsweep | the CLK bench on every pin at tt, and on the bench's pins, 10 ngspice runs | 205 s | 236 s | inputs: x1.55 | 366 s |
+| signoff run signoff/ifdyn_study.toml | drawn checks and the fs keeper hold | 5 s | 12 s | cells: x2 | 24 s |
+| make crossing | the OR16 crossing structures, signoff's drawn checks on them and the fs hold with every Metal2 track over N driven | 11 s | 14 s | OR16 cells: x1 (the DFD OR16 would add one) | 20 s |
+| make energy | 8 ngspice runs, the OR16 cells against the kit tree | 9 s | 12 s | fixed | 12 s |
+| make test in all | | 1544 s (25 min 44 s) | 2276 s (37 min 56 s) | | 4387 s (73 min) |
 
-The projection comes to 50 of the 60 minutes before the block, the decks, the stdcell sweep, the case
-score and the setup and hold searches, which are not in CI yet. Each will be measured here before it is
-added (V3). Characterisation is the step that grows most, because each class needs three tables a
-corner. Cutting the CLK bench to the first and last pin of each class took the library's signoff from
-986 s to 423 s on 2 cores (the run of the previous commit, cd5348b, timed the same way, took 32 minutes
-21 seconds in all). The every-pin sweep that checks that cut costs 205 s, once at tt. The noise bench
-sets every input at once, so it has no pin loop to cut.
+The five cells fit in 38 of the 60 minutes. The ten-cell projection does not: 73 minutes on this
+run's machine, and about 61 at the previous run's speed, before the block, the decks, the stdcell sweep,
+the case score and the setup and hold searches join CI. This is open in signoff/pending
+(plan:review:V3). Pin access is the step that grew most. Cells are placed on the 0.48 um site grid, so in one
+block only 7 phases against the 0.42 um Metal2 tracks occur (multiples of 60 nm modulo 420 nm, shifted by
+the core's offset), while `make pinaccess` places each cell at all 84 phases of the 5 nm grid. Cutting it to the site-grid phases
+would narrow what the check covers, so it was not done here. Characterisation grows most in the ten-cell
+column, because each class needs three tables a corner. Cutting the CLK bench to the first and last pin
+of each class took the library's signoff from 986 s to 423 s on 2 cores (the run of commit cd5348b). The
+every-pin sweep that checks that cut costs 236 s, once at tt. The noise bench sets every input at once,
+so it has no pin loop to cut.
 
 `make route-load` runs outside CI. Its four ORFS runs (the domino block and the static reference at
 40 % and 55 %) and their kit DRC took 6 minutes on 8 threads (reports/route_load.md, commit 0111e56,

@@ -31,4 +31,4 @@ In an idle cycle the CLK part must lie within 20 % of the CLK pin capacitance in
 
 ## Run
 
-Made by `python -m ifdyn.studies.energy --out build/studies/ccd_energy.md`, the study step of `make energy`, at commit de9a514 with changes in the work tree.
+Made by `python -m ifdyn.studies.energy --out build/studies/ccd_energy.md`, the study step of `make energy`, at commit 8500885.

@@ -1034,8 +1034,7 @@ def render(results, meta):
 
     # Violations
     lines += ["## Detailed-route violations", "",
-              "Violations after each iteration of the detailed router (5_2_route.log), as iteration: count. "
-              "The router skips an iteration now and then.", ""]
+              "Violations after each iteration of the detailed router (5_2_route.log), as iteration: count.", ""]
     for r in results:
         counts = ", ".join(f"{it[0]}: {n}" for it, n in r["iterations"])
         lines.append(f"- {r['name']}: {counts}")

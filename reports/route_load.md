@@ -23,7 +23,7 @@ The global density rules (minimum Activ, GatPoly and metal density over the whol
 
 ## Detailed-route violations
 
-Violations after each iteration of the detailed router (5_2_route.log), as iteration: count. The router skips an iteration now and then.
+Violations after each iteration of the detailed router (5_2_route.log), as iteration: count.
 
 - domino_40: 0: 499, 1: 99, 2: 64, 3: 0
 - static_40: 0: 602, 1: 152, 2: 136, 3: 5, 4: 0

@@ -9,7 +9,7 @@ VENV_PY := $(VENV)/bin/python
 REQUIREMENTS := tests/requirements.txt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds spice cdl verilog lib lef benches views drawn signoff study energy pinaccess pinsweep crossing route-load test pytest update clean
+.PHONY: all gds spice cdl verilog lib lef benches views drawn signoff study energy pinaccess pinsweep constraints data-energy crossing route-load test pytest update clean
 all: views lib drawn
 
 gds:
@@ -62,6 +62,15 @@ pinsweep: views
 	signoff extract $(CONFIG) $(CELLS) sg13g2_inv_1
 	$(PY) -m ifdyn.pinsweep --jobs $$(nproc) $(CELLS)
 
+# The own checks of the Liberty's figures that signoff does not simulate, at tt on the extracted cells:
+# the constraint bench (setup and hold, V2) and a second simulation of the data pins' energy.
+constraints: views
+	signoff extract $(CONFIG) $(CELLS)
+	$(PY) -m ifdyn.constraint_bench --jobs $$(nproc) --lib lib/ifdyn_tt.lib $(CELLS)
+data-energy: views
+	signoff extract $(CONFIG) $(CELLS)
+	$(PY) -m ifdyn.data_energy --jobs $$(nproc) --lib lib/ifdyn_tt.lib $(CELLS)
+
 # The keeper hold at fs with a Metal2 wire on every track over N (W2): crossing structures of the OR16
 # cells, extracted by signoff.
 CROSSING := ifdyn_sfld_or16_1 ifdyn_dpd_or16_1
@@ -88,13 +97,16 @@ pytest: $(VENV)/installed
 	$(VENV_PY) -m pytest -q tests
 
 # Both verdicts decide; signoff/pending is printed either way. Steps run in the specification's order:
-# the central cells (pytest, views, Liberty, pin access, the library's sign-off, the pin sweep), then the
+# the central cells (pytest, views, Liberty, pin access, the library's sign-off, the pin sweep, the
+# constraint bench, the data pins' energy), then the
 # block and the sequential cells once they are built, then the rest (study rows, the crossing bench, the
 # energy study), so that an overrun shows on the landing that causes it.
 test: pytest views lib
 	@status=0; $(MAKE) --no-print-directory -j$$(nproc) pinaccess || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pinsweep || status=$$?; \
+	$(MAKE) --no-print-directory constraints || status=$$?; \
+	$(MAKE) --no-print-directory data-energy || status=$$?; \
 	signoff run $(STUDY) || status=$$?; \
 	$(MAKE) --no-print-directory crossing || status=$$?; \
 	$(MAKE) --no-print-directory energy || status=$$?; \

@@ -78,7 +78,9 @@ First review of the plan
      - run budget by count, one pin a leg class, 5x5 tables
      - ifdyn/char: a budget a cell and corner by count, one pin a leg class, 5x5 tables, one ngspice
        process a table; tests/test_char.py counts a whole characterisation and fails it one run short.
-       The 2x2 setup and hold searches are not built yet
+       The 2x2 setup and hold tables take 5 bisection runs a point, in one ngspice process a table
+       (ifdyn/char/constraints.py); tests/test_constraints.py stops a budget inside the hold table,
+       fails a point whose runs all passed or all failed, and replays every bisection step
    * - F12
      - the CI budget was set on 8 cores
      - medium
@@ -113,7 +115,10 @@ doc/rules.md and its case stands in signoff/pending. Case 2 applies to a built p
      - high
      - Liberty hold of an asserting input to the falling clock, setup to the rising one; BLK.2
        requires static inputs to be launched in precharge
-     - not built yet: ifdyn_fd_or8_1 and its testbench, Liberty, BLK.2
+     - half: the CCD's Liberty has setup_rising of each releasing edge and hold_falling of each
+       asserting edge (lib/, ifdyn/char/constraints.py), and ``make constraints`` places the edge at,
+       30 % outside and 30 % short of each figure (reports/constraints.md). Not built yet:
+       ifdyn_fd_or8_1 and its testbench, BLK.2 (plan:review:R1)
    * - R2
      - K_min taken at the switching point minus the margin accepts a keeper whose N is already past
        the switching point
@@ -157,7 +162,8 @@ Measurements of the first landing
      - medium
      - characterisation in CI through [[rebuilt]], 15 min serial and 80 core-min parallel
      - ``make test`` runs ``make lib`` on the extracted netlists and [[rebuilt]] compares lib/;
-       doc/budget.md measures the step. Setup, hold and energy are not characterised yet
+       doc/budget.md measures the step. Setup and hold (the CCD) and the data pins' energy are in
+       it; ``make constraints`` and ``make data-energy`` check them, since signoff does not
    * - M2
      - the DFD OR8 took 0.82 ns at tt and did not evaluate at ss or sf 1.08 V -40 C
      - high
@@ -201,7 +207,12 @@ Review of the amended plan
      - setup and hold to the falling clock are checked by nothing
      - high
      - an own constraint bench; BLK.2
-     - not built yet: setup and hold in the Liberty, the constraint bench (plan:liberty:constraint-bench)
+     - half: ``make constraints`` (ifdyn/constraint_bench.py, in ``make test``) reads the Liberty's
+       setup and hold and places the data edge at each figure, 30 % outside it and 30 % short of it,
+       at every point of the first pin's tables, and judges Y (reports/constraints.md);
+       tests/test_constraints.py runs it on a stand-in with a known window and shows it catching a
+       swapped edge, a swapped sign and a factor of 2 either way. doc/rules.md says that OpenSTA cannot
+       flag a launch in evaluation. The R1 block case needs BLK.2 (plan:review:V2)
    * - V3
      - the CI budget does not close once ten cells are characterised
      - medium

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from ifdyn import netlist
-from ifdyn.char import core, liberty, states
+from ifdyn.char import constraints, core, liberty, passive, states
 from ifdyn.circuits import by_name
 
 CELL = "ifdyn_sfld_or8_1"
@@ -16,6 +16,11 @@ def fake_ngspice(lines, folder, clk_point=None, node=None):
     """What each deck prints when every point and state gives a settled value. clk_point(title, i, j)
     may give a CLK point's values."""
     title = lines[0]
+    if " to CLK at " in title:
+        return fake_tries(BOUNDARY)
+    if "passive energy" in title:
+        return "".join(line.replace('echo "', "").replace("$&f $&s\"", "-1e-16 0") + "\n"
+                       for line in lines if line.startswith('echo "passive'))
     if "leakage" in title:
         levels = node or [1.2, 1.2, 0.0]
         return "".join(f"leak {k} 100.0\nnode {k} {levels[k]}\n" for k in range(3))
@@ -27,9 +32,32 @@ def fake_ngspice(lines, folder, clk_point=None, node=None):
             if "CLK to Y" in title:
                 values = (clk_point or settled_point)(title, i, j)
             else:
-                values = [1e-10, 1e-10, 1.2]
+                values = [1e-10, 1e-10, 1.2, 1e-14, 0.0]
             out.append(f"point {i} {j} " + " ".join(f"{v:g}" for v in values) + "\n")
     return "".join(out)
+
+
+# Where a fake constraint table's placements start to pass, s, at each point of constraints.ORDER.
+BOUNDARY = {(0, 0): -0.31e-9, (1, 0): -0.82e-9, (0, 1): -0.52e-9, (1, 1): -1.01e-9}
+
+
+def fake_tries(boundary, vdd=1.2, ymax=None):
+    """The run lines of a table whose placements pass from boundary[point] up, bisected as the deck does."""
+    found, out = {}, []
+    for k, key in enumerate(constraints.ORDER):
+        c = constraints.centre(k, found)
+        lo, hi = c - constraints.HALF_NS * 1e-9, c + constraints.HALF_NS * 1e-9
+        for n in range(constraints.RUNS):
+            t = (lo + hi) / 2
+            ok = t >= boundary[key]
+            y = (ymax or {}).get((key, ok), 0.003 if ok else vdd)
+            out.append(f"try {key[0]} {key[1]} {n} {t:.6g} {y:g}")
+            if ok:
+                hi = t
+            else:
+                lo = t
+        found[key] = hi    # as the deck keeps it, whether or not a run passed
+    return "\n".join(out) + "\n"
 
 
 def settled_point(title, i, j):
@@ -42,7 +70,8 @@ def test_budget_counts_every_run_and_one_less_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(core, "head", lambda *args: [])
     c = by_name(CELL)
     fig = core.characterise(c, "tt", tmp_path / "x.spice", tmp_path)
-    assert fig["runs"] == core.budget_for(c) == 3 * N + 3 + len(c.inputs) + 1
+    assert fig["runs"] == core.budget_for(c) == 3 * N + 5 + 3 + len(c.inputs) + 1
+    assert constraints.runs_for(c) == 0 and fig["constraints"] == {}
     with pytest.raises(core.CharError, match="past the budget"):
         core.characterise(c, "tt", tmp_path / "x.spice", tmp_path, core.Budget(core.budget_for(c) - 1))
 
@@ -124,8 +153,9 @@ def test_specify_reads_the_middle_point_and_refuses_a_missing_table():
     fig = {"caps": {p: 0.001 for p in ["CLK", *c.inputs]}, "leakage": [("!CLK", 1.0)], "max_load": 0.1,
            "clk": {k: z for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power",
                                   "fall_power")},
-           "data": {p: {"cell_rise": z, "rise_transition": z} for p in c.inputs}}
-    text = "\n".join(liberty.header("x", "tt", 1.2, 25, core.SLEWS_NS, core.LOADS_PF) + liberty.cell(c, 1.0, fig) + ["}"])
+           "data": {p: {"cell_rise": z, "rise_transition": z, "rise_power": z} for p in c.inputs}}
+    text = "\n".join(liberty.header("x", "tt", 1.2, 25, core.SLEWS_NS, core.LOADS_PF, constraints.SLEWS)
+                     + liberty.cell(c, 1.0, fig) + ["}"])
     lines = liberty.specify(c, text)
     assert "    (CLK => Y) = (12.000, 12.000);" in lines and "    (A7 => Y) = 12.000;" in lines
     broken = re.sub(r'related_pin : "A3";.*?cell_rise', 'related_pin : "A3";\n        cell_riseX', text, flags=re.S)
@@ -156,7 +186,8 @@ def test_clk_timing_is_the_worst_state_in_either_order(monkeypatch, tmp_path, ce
     assert fig["clk"]["cell_fall"][0][0] == pytest.approx(0.3) and fig["clk"]["cell_fall"][4][4] == pytest.approx(0.3)
     assert fig["clk"]["cell_fall"][2][2] == pytest.approx(0.1)
     assert fig["clk"]["rise_power"][2][2] == pytest.approx(0.01)
-    assert fig["runs"] == core.budget_for(c) == 3 * N + 3 + len(c.inputs) + 1
+    assert fig["runs"] == core.budget_for(c) == (3 * N + constraints.runs_for(c) + passive.runs_for(c) + 3
+                                                 + len(c.inputs) + 1)
 
 
 @pytest.mark.parametrize("index,value,needle", [
@@ -228,7 +259,7 @@ def test_clk_is_a_clock_pin_with_edge_arcs_and_each_cell_its_footprint():
         fig = {"caps": {p: 0.001 for p in ["CLK", *c.inputs]}, "leakage": [("!CLK", 1.0)], "max_load": 0.1,
                "clk": {k: z for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power",
                                       "fall_power")},
-               "data": {p: {"cell_rise": z, "rise_transition": z} for p in c.inputs}}
+               "data": {p: {"cell_rise": z, "rise_transition": z, "rise_power": z} for p in c.inputs}}
         return "\n".join(liberty.cell(c, 1.0, fig))
     sfld = text(CELL)
     clk_pin = sfld[sfld.index("pin (CLK)"):sfld.index("pin (A0)")]
@@ -236,7 +267,7 @@ def test_clk_is_a_clock_pin_with_edge_arcs_and_each_cell_its_footprint():
     rising = sfld.index("timing_type : rising_edge;")
     falling = sfld.index("timing_type : falling_edge;")
     assert "cell_rise" in sfld[rising:falling] and "cell_fall" not in sfld[rising:falling]
-    assert "cell_fall" in sfld[falling:sfld.index('related_pin : "A0"')]
+    assert "cell_fall" in sfld[falling:sfld.index('related_pin : "A0";\n        timing_sense')]
     assert sfld.count("timing_type : combinational;") == 8
     prints = {name: re.search(r'cell_footprint : "(\w+)";', text(name)).group(1)
               for name in ("ifdyn_sfld_or8_1", "ifdyn_sfld_or16_1", "ifdyn_dfd_or8_1", "ifdyn_dpd_or16_1",

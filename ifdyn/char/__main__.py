@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import core, liberty
+from . import constraints, core, liberty
 from .. import spice
 from ..circuits import by_name
 from ..kit import KitError
@@ -49,12 +49,15 @@ def main(argv=None):
         return c, area(Path(a.lef) / f"{c.name}.lef"), fig
 
     try:
+        # The largest budgets start first, so that no long cell starts last; the file keeps the given order.
         with ThreadPoolExecutor(a.jobs) as pool:
-            done = list(pool.map(one, circuits))
+            futures = {c.name: pool.submit(one, c) for c in sorted(circuits, key=core.budget_for, reverse=True)}
+            done = [futures[c.name].result() for c in circuits]
     except (core.CharError, KitError, OSError) as e:
         print(f"char: {e}", file=sys.stderr)
         return 1
-    lines = liberty.header(f"ifdyn_{a.corner}", a.corner, vdd, temp, core.SLEWS_NS, core.LOADS_PF)
+    lines = liberty.header(f"ifdyn_{a.corner}", a.corner, vdd, temp, core.SLEWS_NS, core.LOADS_PF,
+                           constraints.SLEWS)
     for c, ar, fig in done:
         lines += liberty.cell(c, ar, fig)
         print(f"{c.name} {a.corner}: {fig['runs']} runs of a budget of {fig['budget']}")

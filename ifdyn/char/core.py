@@ -48,11 +48,13 @@ class Budget:
 
 
 def budget_for(c):
-    """Runs a cell may use at a corner: a class's A-to-Y table and one CLK table a side state, three
-    leakage states and one capacitance run a pin."""
+    """Runs a cell may use at a corner: a class's A-to-Y table and one CLK table a side state, the setup
+    and hold tables of a cell with static inputs (ifdyn.char.constraints), a class's passive energy run a
+    slew (ifdyn.char.passive), three leakage states and one capacitance run a pin."""
+    from . import constraints, passive
     points = len(SLEWS_NS) * len(LOADS_PF)
     tables = sum(1 + len(scenarios(c, members[0])) for members in classes(c))
-    return points * tables + 3 + len(c.inputs) + 1
+    return points * tables + constraints.runs_for(c) + passive.runs_for(c) + 3 + len(c.inputs) + 1
 
 
 def head(corner, netlist, cell):
@@ -107,11 +109,22 @@ def data_deck(c, pin, corner, netlist):
              f"{{{T_DATA:g}+sl*{RAMP:.6f}}} {_asserted(c, pin)})"]
     lines += [f"V{p.lower()} {p.lower()} 0 {_rest(c, p)}" for p in c.inputs if p != pin]
     edge = "fall" if c.active_low(pin) else "rise"
+    vdd = CORNERS[corner][1]
+    lead, half = stop - LEAD, LEAD / 2
     lines += [f".tran 5p {stop:g}"]
+    # Energy beyond leakage, VDD's only, as for CLK: from the input's edge to the end, less the evaluated
+    # state's leakage (the mean over the last LEAD) and the load's C VDD^2.
     lines += _loop([f"meas tran d trig v({pin.lower()}) val={v50} {edge}=1 targ v(y) val={v50} rise=1",
                     f"meas tran t trig v(y) val={v20} rise=1 targ v(y) val={v80} rise=1",
-                    f"meas tran ye find v(y) at={stop - LEAD:g}"],
-                   'echo "point $&i $&j $&d $&t $&ye"')
+                    f"meas tran ye find v(y) at={lead:g}",
+                    "let p_vdd = -v(vdd) * i(vdd)",
+                    f"meas tran e integ p_vdd from={T_DATA:g} to={stop:g}",
+                    f"meas tran pe avg p_vdd from={lead:g} to={stop:g}",
+                    f"meas tran pe1 avg p_vdd from={lead:g} to={lead + half:g}",
+                    f"meas tran pe2 avg p_vdd from={lead + half:g} to={stop:g}",
+                    f"let ei = e - pe * {stop - T_DATA:g} - load_f * {vdd * vdd:g}",
+                    f"let s = (pe1 - pe2) * {stop - T_DATA:g}"],
+                   'echo "point $&i $&j $&d $&t $&ye $&ei $&s"')
     return lines
 
 
@@ -320,10 +333,10 @@ def characterise(c, corner, netlist, work, budget=None):
         pin = members[0]
         budget.take(n, f"{c.name} {pin} to Y")
         where = work / f"data_{pin}"
-        pts = read_points(ngspice(data_deck(c, pin, corner, netlist), where), 3, where)
+        pts = read_points(ngspice(data_deck(c, pin, corner, netlist), where), 5, where)
         for (i, j), values in sorted(pts.items()):
-            settled(c, f"{pin} to Y point {i} {j}", values[2], vdd, vdd)
-        table = {"cell_rise": grid(pts, 0), "rise_transition": grid(pts, 1)}
+            settled(c, f"{pin} to Y point {i} {j}", values[2], vdd, vdd, values[3], values[4])
+        table = {"cell_rise": grid(pts, 0), "rise_transition": grid(pts, 1), "rise_power": grid(pts, 3, 1e12)}
         for p in members:
             data[p] = table
         first.append(pin)
@@ -347,6 +360,10 @@ def characterise(c, corner, netlist, work, budget=None):
     clk = {key: worst([t[key] for t in timing]) for key in CLK_KEYS}
     clk.update({key: worst([e[key] for e in energy]) for key in ("rise_power", "fall_power")})
 
+    from . import constraints, passive
+    cons = constraints.characterise(c, corner, netlist, work, budget, ngspice)
+    passives = passive.characterise(c, corner, work, netlist, budget, ngspice)
+
     budget.take(3, f"{c.name} leakage")
     where = work / "static"
     text = ngspice(static_deck(c, corner, netlist), where)
@@ -361,7 +378,8 @@ def characterise(c, corner, netlist, work, budget=None):
         budget.take(1, f"{c.name} {pin} capacitance")
         where = work / f"cap_{pin}"
         caps[pin] = read_named_single(ngspice(cap_deck(c, pin, corner, netlist), where), "cap", where)
-    return {"data": data, "clk": clk, "caps": caps, "max_load": LOADS_PF[-1],
+    return {"data": data, "clk": clk, "caps": caps, "max_load": LOADS_PF[-1], "constraints": cons,
+            "passive": passives,
             "leakage": [(when, v) for (when, _, _), v in zip(states(c), leak)], "runs": budget.used,
             "budget": budget.limit}
 

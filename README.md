@@ -7,15 +7,18 @@ testbenches that signoff runs on their extracted netlists (benches/, results in 
 operating ranges in doc/cells.md), OpenROAD's pin access on every cell at every placement phase
 (`make pinaccess`), the energy and hold leakage of the CCD and footless OR16 against the kit's
 OR16 tree on extracted netlists (`make energy`, reports/ccd_energy.md), Liberty at tt and ss from the
-project's characteriser (`make lib`, lib/, doc/liberty.md), and a routing-load block of every cell
-against the kit's static trees through OpenROAD-flow-scripts (`make route-load`, reports/route_load.md,
-run outside `make test`). The plan's other cells, decks, Liberty
-constraints and energy, and block stand in signoff/pending.
+project's characteriser (`make lib`, lib/, doc/liberty.md) with the CCD's setup and hold and every data
+pin's energy, the project's own checks of those figures, which signoff does not simulate (`make
+constraints`, reports/constraints.md; `make data-energy`, reports/data_energy.md), and a routing-load
+block of every cell against the kit's static trees through OpenROAD-flow-scripts (`make route-load`,
+reports/route_load.md, run outside `make test`). The plan's other cells, decks and block stand in
+signoff/pending.
 
 ## Set-up
 
     make        # builds every view under build/, characterises the cells, and runs signoff's drawn checks
-    make test   # pytest, pin access, both sign-off runs, the CLK bench on every pin and the energy study, then prints signoff/pending
+    make test   # pytest, pin access, both sign-off runs, the CLK bench on every pin, the constraint bench,
+                # the data pins' energy check, the crossing bench and the energy study, then prints signoff/pending
 
 Run `make` first on a fresh clone. `signoff run` reads the views under build/ and does not build them.
 `make test` makes a Python environment in build/venv on its first run and reuses it until

@@ -21,6 +21,9 @@ family and fan-in has its own `cell_footprint` (`sfld_or8`, `sfld_or16`, `dfd_or
 | CLK to Y | cell_rise, rise_transition, cell_fall, fall_transition | Y rises with CLK and falls with it, in each side state that ifdyn/char/states.py lists for the cell, and the worst over them is kept. A footless or diode-footed cell: one input asserts on CLK's ramp, the others assert 8 ns into evaluation, and every input is released on CLK's falling ramp (the slowest fall); a second table releases the one input alone. The CCD: one input is held asserted from the start, through precharge (the slowest rise), the others assert in evaluation and all sixteen are released with CLK; a second table holds all sixteen throughout. |
 | CLK energy | internal_power of Y related to CLK: rise_power, fall_power | From the first side state of each class, the one the vectors hold. VDD's energy from CLK's rise until the later inputs assert, less the evaluated state's leakage and the load's C VDD^2, and from CLK's fall to the end, less the precharged state's leakage. Each leakage is the mean over the last 0.5 ns of its window |
 | A to Y | cell_rise, rise_transition, each input | The cell precharges, CLK rises, and the input asserts 4.85 ns later with the others at rest. One pin a class of identical legs is simulated (every leg of the present cells is alike), and every pin of the class gets its table. |
+| A energy | internal_power of Y related to each input: rise_power | From the same runs: VDD's energy from the input's edge to the end, less the evaluated state's leakage (the mean over the last 0.5 ns) and the load's C VDD^2. Y never falls with an input, so there is no fall_power: the inputs are released with CLK's fall, whose table holds that energy |
+| passive energy | internal_power of each input pin, 5 slews | The pin's edges that leave Y as it is. The CCD (`when : "!CLK"`): with CLK low and the others at rest, the input asserts (fall_power) or releases (rise_power). A footless or diode-footed cell (`when : "CLK"`): with CLK high and the last input asserted (the first, for the last pin), so that Y is high, the pin asserts; its release has no state of its own. Each run starts from the DC operating point of the state before the edge; the figure is VDD's energy over the 10 ns after the edge, less that state's leakage. A figure may be negative (ifdyn/char/passive.py) |
+| setup and hold | each input of a cell with static inputs (the CCD): setup_rising of the releasing edge, hold_falling of the asserting edge, 2x2 of data slew by CLK slew | The edge is placed by bisection, 5 runs a point over a bracket of +-0.8 ns, until Y stays within 10 % of VDD of 0 V from CLK's rise on (1 fF on Y, the other inputs at rest); the figure is the least placement that passed, so it lies on a 50 ps grid. ifdyn/char/constraints.py gives the brackets and the reasons for the two edges left out |
 | leakage | three states: precharge, evaluation hold, evaluated | DC operating point, N started high; N must lie within 10 % of VDD of its rail in each state |
 | capacitance | every input and CLK | charge from the pin's source over a 0 to VDD swing in 0.1 ns, CLK low |
 
@@ -38,44 +41,57 @@ was 6 ns until the input landings were drawn. The DPD OR16 at ss then failed thi
 point (a drift of 0.148 fJ against the 0.125 fJ allowed), and the window is now 8 ns.
 
 Each cell has a budget of runs a corner: 25 a class for A to Y, 25 a class and side state for CLK to Y
-(two states a class in every present cell), three leakage states and one capacitance run a pin (87 for
-an OR8, 95 for an OR16). The characteriser stops when a cell would pass its budget, and prints what each
-cell used.
+(two states a class in every present cell), 5 a class and edge for the passive energy, 40 a class for
+setup and hold where the inputs are static (two tables of four points of five runs), three leakage states
+and one capacitance run a pin (92 for an OR8, 100 for the footless and diode-footed OR16, 145 for the
+CCD). The
+characteriser stops when a cell would pass its budget, and prints what each cell used.
 
-## Against signoff's arcs check
+## Setup and hold
 
-signoff's arcs check takes each cell's transitions from its `vectors` in signoff/ifdyn.toml and, of each
-arc, simulates only the transitions that move the fewest pins. In every cell's vectors those are the
-slowest legal side state, and tests/test_states.py reads the vectors and checks it for every cell:
+Only the CCD's inputs may be static, so only its pins carry setup and hold (R1, doc/rules.md). For an
+`_N` pin the releasing edge is rising and the asserting edge falling. The setup of the releasing edge is
+the latest the input may release before CLK's rise; a later release leaves the leg on once EVAL
+conducts, N discharges and Y is wrong until the next precharge. The hold of the asserting edge is the
+earliest the input may assert before CLK's fall without Y rising. The asserting edge has no setup, since
+an input that asserts in evaluation is timed by the A-to-Y arc, and the releasing edge has no hold, since
+inputs only assert in evaluation. At tt every figure of the CCD is negative: the input may release up to
+0.30 ns after CLK rises and assert up to 0.30 ns before it falls, at the least slews.
 
-| cells | CLK rise | CLK fall |
-|---|---|---|
-| footless and diode-footed | CLK and one input rise together | CLK and every input fall together |
-| CCD | CLK rises alone, one input held asserted through precharge | CLK falls and every input rises (is released) with it |
+signoff notes that it does not simulate these constraints, because the cell has `vectors`. The constraint
+bench (`make constraints`, ifdyn/constraint_bench.py, in `make test`) checks them at tt: written apart from
+the characteriser's decks, it reads the Liberty's tables, index and Y's function, places the data edge at
+every point of the first pin's tables at the figure, 30 % of it outside and 30 % short, and judges Y. In
+the run of reports/constraints.md all 24 placements gave the Y expected: right at the figure and outside
+it (Y at most 0.065 V), wrong 30 % short (Y at 1.066 V or more).
 
-The states the vectors leave out are timed by the characteriser's second table and by the cell-limit
-bench. For the footless cells, releasing every input with CLK is slower than releasing one (SFLD OR8 at
-tt, 18.6 ps and 5 fF: 99.7 ps against 92.7 ps in a probe of the extracted cell). At the CCD's earlier
-sizes its fall took 187.5 ps with every input released, against 175 ps with every input held and 165 ps
-with one released. Its rise with an input held through precharge is slower than with the input asserting
-on CLK's ramp, because EVAL must first recharge X.
+cells/CELL.v carries no timing check for them: every figure is negative, which Verilog's `$setup` and
+`$hold` do not take, and the two figures of a pin refer to different clock edges, which one `$setuphold`
+cannot pair.
 
-Two choices came from earlier comparisons. A first version asserted the input 0.85 ns after CLK rose; the
-DFD OR8's A-to-Y table at ss was then 6.7 % slower than signoff's, because its foot had not settled.
-Starting from the DC operating point instead made the CCD's tables 5 to 9 % fast, because at DC its node
-A has crept up on the legs' leakage. Asserting the input 4.85 ns into evaluation fits both.
+The bisection brackets are centred on 0 at the first point (least data and CLK slews), on the first
+point's figure at the next two, and at the last on the sum of those two less the first. A point at which
+no run passed or none failed fails the cell, since its figure may lie outside the bracket.
 
-In the run of reports/bench.md (2026-12-23, the commit that repairs the CCD's vectors and static input)
-all 476 items of the arcs check passed at tt and ss. Among them, the CCD's CLK-to-Y fall at tt gave
-191.6 ps in the table and 191.5 ps in ngspice (18.6 ps, 5 fF), and its rise 583.2 ps against 575.8 ps
-(640.8 ps, 5 fF). signoff/pending holds no arcs row.
+## Data pins' energy against a second simulation
 
-The CLK-to-Y rise of ifdyn_sfld_or8_1 in lib/ifdyn_tt.lib, read at the cell-limit bench's conditions (a
-50 ps 0-100 % edge, 30 ps from 20 % to 80 %, and four sg13g2_inv_1 inputs at the kit Liberty's 2.87 fF
-each), is 0.137 ns. The bench (reports/bench.md, the run of 2026-12-23) gives 0.127 ns. They differ by 8 %,
-within the 10 % asked for; the bench loads Y with extracted inverters rather than capacitors.
+signoff's arcs check judges Y's energy from CLK only. `make data-energy` (ifdyn/data_energy.py, in
+`make test`) checks the A-to-Y rise_power of the first pin of each class at two points (the least slew
+and load, and the middle of both) and the passive figures at the least slew, by another method: two
+runs over one window, one in which the pin moves and one in which it stays, and the difference of VDD's
+energy, less the load's C VDD^2 for A to Y. The Liberty's figure must lie within 5 % of it, plus 5 aJ for
+the passive figures, which are tenths of a femtojoule except the CCD's assertion. The run of
+reports/data_energy.md found every figure within that.
 
-## Not characterised yet
+The passive window is part of the figure's definition. After the CCD's input asserts with CLK low, the
+supply current falls back to leakage only over microseconds: in a probe on the extracted cell at tt
+(18.6 ps edge), VDD drew 14 nW 10 ns after the edge, 1.4 nW after 95 ns and 0.70 nW after 200 ns, against
+0.098 nW before it, and the energy came to 3.17 fJ within 10 ns and 3.56 fJ within 200 ns. A first
+version subtracted the power at the end of the window as leakage, and gave 3.03 fJ; the second
+simulation, over a 12 ns window, gave 3.20 fJ, 5.2 % off, and failed the check. Both now take the same
+10 ns window and the leakage of the state before the edge.
 
-Setup of each data input to the rising clock and hold to the falling clock (R1, with the own constraint
-bench of V2), and the internal energy of the data pins. Each has a row in signoff/pending.
+## Not characterised
+
+The footless and diode-footed cells' inputs have no setup or hold, for the reason above, and no passive
+release energy, since their inputs release only with CLK's fall. Both are by design, not open items.

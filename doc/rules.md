@@ -29,12 +29,18 @@ No deck is built yet: every rule below stands in signoff/pending as `plan:rule:.
 
 A static input that is low when evaluation starts must stay low until CLK falls. A footed cell whose
 input rises in mid-evaluation discharges N, and N cannot recover until the next precharge, so Y is
-captured high. Liberty will give each data input a setup to the rising clock and a hold of its asserting
-edge (rising, falling for `_N` pins) to the falling clock. OpenSTA pairs a hold to the falling clock with
-the falling edge before the launch, so it cannot flag an input launched during evaluation: BLK.2 is the
-check, and an own bench places the data edge at the Liberty setup and hold and 30 % short of each (V2).
-Inputs from domino outputs rise during evaluation by design, and BLK.1 judges those. Not built: no
-Liberty yet (`plan:liberty:hold-falling-clock`, `plan:liberty:constraint-bench`).
+captured high. The Liberty of a cell whose inputs may be static (a clocked evaluation device: the CCD
+today) gives each data input a setup of its releasing edge to the rising clock (`setup_rising`) and a
+hold of its asserting edge to the falling clock (`hold_falling`): rising for a plain pin and falling for
+an `_N` pin (doc/liberty.md). Inputs of footless and diode-footed cells are domino outputs, which rise
+during evaluation by design, so their Liberty has no setup or hold; `legal` keeps them low in precharge
+and BLK.1 judges their drivers.
+
+OpenSTA pairs a hold to the falling clock with the falling edge before the launch, so it cannot flag a
+static input launched during evaluation: BLK.2 is that check (not built yet, `plan:rule:BLK.2`). signoff
+does not simulate the constraints of a cell with `vectors`, so the project's own constraint bench
+(`make constraints`, reports/constraints.md) places the data edge at the Liberty's setup and hold, 30 %
+outside and 30 % short of each, and judges Y (V2).
 
 ## Cell limits
 

@@ -217,7 +217,8 @@ Review of the amended plan
      - the CI budget does not close once ten cells are characterised
      - medium
      - measure each step before adding it
-     - doc/budget.md, with the characterisation step measured on 2 cores
+     - half: doc/budget.md measures every step on 2 cores; the run of f67e7de projects the ten cells to
+       over 114 minutes, past the 60, so the finding stands (plan:review:V3)
    * - V4
      - cell-limit benches written for NMOS-gated inputs void a correct CCD
      - high

@@ -12,10 +12,10 @@ import sys
 from pathlib import Path
 
 from . import benches, netlist
+from .pinaccess import PinAccessError, platform_pitch
 from .circuits import by_name
 from .kit import Kit, KitError
 
-TRACK_PITCH = 420    # nm, the platform's Metal2 tracks (make_tracks.tcl), offset 0
 WIRE_W = 200         # nm, Metal2's least width
 SUFFIX = "_m2"
 
@@ -24,11 +24,12 @@ class CrossingError(Exception):
     """A cell, its GDS, its dynamic node or a layer is missing."""
 
 
-def tracks(left, right):
-    """x of every Metal2 track whose wire overlaps [left, right] (nm)."""
-    first = -(-(left - WIRE_W // 2) // TRACK_PITCH)
-    last = (right + WIRE_W // 2) // TRACK_PITCH
-    return [k * TRACK_PITCH for k in range(first, last + 1)]
+def tracks(left, right, pitch):
+    """x of every Metal2 track of pitch (nm, offset 0 as in the platform's make_tracks.tcl) whose wire
+    overlaps [left, right] (nm)."""
+    first = -(-(left - WIRE_W // 2) // pitch)
+    last = (right + WIRE_W // 2) // pitch
+    return [k * pitch for k in range(first, last + 1)]
 
 
 def structure(kit, name, gds, nets_json):
@@ -54,7 +55,11 @@ def structure(kit, name, gds, nets_json):
         spans.append((hit[0].bbox().left, hit[0].bbox().right))
     if not spans:
         raise CrossingError(f"{name}: no dynamic node in {nets_json}")
-    xs = sorted({x for left, right in spans for x in tracks(left, right)})
+    try:
+        pitch = platform_pitch()
+    except PinAccessError as e:
+        raise CrossingError(str(e)) from e
+    xs = sorted({x for left, right in spans for x in tracks(left, right, pitch)})
     top = ly.create_cell(name + SUFFIX)
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
     top.flatten(True)

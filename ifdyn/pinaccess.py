@@ -11,11 +11,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .kit import KitError
+
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
-TRACK_PITCH_NM = 420    # Metal2 x pitch of the platform's make_tracks.tcl
 GRID_NM = 5
 ROW_NM = 3780
-TIMEOUT = 600
+TIMEOUT = 3600    # s: a guard against a hung OpenROAD, not a budget; the CCD OR16 took over 600 s on a slow 2-core run
 
 STATS = re.compile(r"^#(\w+)\s*=\s*(\d+)\s*$", re.M)
 NO_ACCESS = re.compile(r"DRT-0073\]\s*(.*)$", re.M)
@@ -97,27 +98,28 @@ def landing_faults(lef_text, pitch, via_w, via_h, grid=GRID_NM):
     return faults
 
 
-def placements(width_nm):
-    """(x, y, orientation) of every phase on the grid, in both row orientations, one cell apart."""
-    step = width_nm + 2 * TRACK_PITCH_NM
-    phases = range(0, TRACK_PITCH_NM, GRID_NM)
+def placements(width_nm, pitch_nm):
+    """(x, y, orientation) of every phase on the grid against Metal2 tracks of pitch_nm, in both row
+    orientations, one cell apart."""
+    step = width_nm + 2 * pitch_nm
+    phases = range(0, pitch_nm, GRID_NM)
     out = []
     for row, orient in ((0, "R0"), (1, "MX")):
         for k, phase in enumerate(phases):
-            x = k * step - (k * step) % TRACK_PITCH_NM + phase
+            x = k * step - (k * step) % pitch_nm + phase
             out.append((x, row * ROW_NM + (ROW_NM if orient == "MX" else 0), orient))
     return out
 
 
-def scripts(lef, name, width, pins):
-    places = placements(width)
+def scripts(lef, name, width, pins, pitch):
+    places = placements(width, pitch)
     wires, insts = [], []
     for i, _ in enumerate(places):
         nets = {p: f"n{i}_{p.lower()}" for p in pins}
         wires += nets.values()
         insts.append(f"  {name} u{i} ({', '.join(f'.{p}({n})' for p, n in nets.items())});")
     verilog = "\n".join(["module top ();", f"  wire {', '.join(wires)};", *insts, "endmodule", ""])
-    die_x = max(x for x, _, _ in places) + width + TRACK_PITCH_NM
+    die_x = max(x for x, _, _ in places) + width + pitch
     tcl = [f"read_lef {PLATFORM / 'lef' / 'sg13g2_tech.lef'}",
            f"read_lef {PLATFORM / 'lef' / 'sg13g2_stdcell.lef'}",
            f"read_lef {lef}",
@@ -143,7 +145,7 @@ def run(lef, folder):
         if not needed.is_file():
             raise PinAccessError(f"platform file missing: {needed}")
     name, width, pins = macro(lef.read_text())
-    verilog, tcl, count = scripts(lef, name, width, pins)
+    verilog, tcl, count = scripts(lef, name, width, pins, platform_pitch())
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "top.v").write_text(verilog)
@@ -205,7 +207,7 @@ def main(argv=None):
         try:
             r = run(lef, Path(a.out) / Path(lef).stem)
             faults = landings(lef)
-        except (PinAccessError, OSError) as e:
+        except (PinAccessError, KitError, OSError) as e:
             print(f"ifdyn.pinaccess: {e}", file=sys.stderr)
             return 2
         verdict = "PASS" if r["no_access"] == 0 and not r["messages"] else "FAIL"

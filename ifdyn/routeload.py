@@ -73,19 +73,25 @@ def read_lef(path):
             raise RouteLoadError(f"{path}: MACRO {name} has no SIZE")
         macro = Macro(name, float(size.group(1)), float(size.group(2)))
         for pin in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
-            name, text = pin.group(1), pin.group(2)
-            direction = re.search(r"DIRECTION\s+(\w+)", text)
-            use = re.search(r"USE\s+(\w+)", text)
-            macro.pins[name] = (direction.group(1) if direction else "INPUT", use.group(1) if use else "SIGNAL")
+            pin_name, pin_body = pin.group(1), pin.group(2)
+            direction = re.search(r"DIRECTION\s+(\w+)", pin_body)
+            if not direction:
+                raise RouteLoadError(f"{path}: MACRO {name} PIN {pin_name} has no DIRECTION")
+            use = re.search(r"USE\s+(\w+)", pin_body)
+            macro.pins[pin_name] = (direction.group(1), use.group(1) if use else "SIGNAL")
             rects, layer = [], None
-            for line in text.splitlines():
+            for line in pin_body.splitlines():
                 layer_match = re.match(r"\s*LAYER\s+(\S+)\s*;", line)
                 if layer_match:
                     layer = layer_match.group(1)
-                rect_match = re.match(r"\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", line)
-                if rect_match and layer:
-                    rects.append((layer, *map(float, rect_match.groups())))
-            macro.rects[name] = rects
+                if not re.match(r"\s*RECT\b", line):
+                    continue
+                rect_match = re.match(r"\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;\s*$", line)
+                if not rect_match or not layer:
+                    raise RouteLoadError(f"{path}: MACRO {name} PIN {pin_name}: unparsed or layerless RECT: "
+                                         f"{line.strip()}")
+                rects.append((layer, *map(float, rect_match.groups())))
+            macro.rects[pin_name] = rects
         macros[macro.name] = macro
     if not macros:
         raise RouteLoadError(f"{path}: no MACRO")

@@ -17,7 +17,7 @@ OR16 = by_name("ifdyn_sfld_or16_1")
     (685, 10500, list(range(840, 10501, 420))),
 ])
 def test_tracks_over_a_span(left, right, want):
-    assert crossing.tracks(left, right) == want
+    assert crossing.tracks(left, right, 420) == want
 
 
 def test_schematic_adds_the_wires_as_ports_only():
@@ -62,3 +62,7 @@ def test_structure_refuses_a_node_off_its_metal(kit, tmp_path):
 def test_unknown_cell_is_one_line(tmp_path, capsys):
     assert crossing.main(["ifdyn_nand_or8_1", "--out", str(tmp_path / "out")]) == 2
     assert len(capsys.readouterr().err.strip().splitlines()) == 1 and not (tmp_path / "out").exists()
+
+
+def test_tracks_follow_the_pitch():
+    assert crossing.tracks(101, 379, 480) == [] and crossing.tracks(380, 380, 480) == [480]

@@ -3,19 +3,40 @@ between two Metal1 strips, must fail; bad inputs must fail. The input landings m
 of its own at every phase. The library cells run in `make pinaccess`."""
 import pytest
 
-from ifdyn.pinaccess import PinAccessError, TRACK_PITCH_NM, GRID_NM, landing_faults, macro, placements, run
+from ifdyn import pinaccess
+from ifdyn.pinaccess import PinAccessError, GRID_NM, landing_faults, macro, placements, platform_pitch, run
 from conftest import ROOT
 
 BOXED = ROOT / "tests" / "cases" / "pinaccess" / "ifdyn_sfld_or8_1_a755b9a.lef"
 
 
-def test_placements_cover_every_phase_in_both_orientations():
-    places = placements(7200)
+@pytest.mark.parametrize("pitch", [420, 480])
+def test_placements_cover_every_phase_in_both_orientations(pitch):
+    places = placements(7200, pitch)
     for orient in ("R0", "MX"):
-        phases = sorted(x % TRACK_PITCH_NM for x, _, o in places if o == orient)
-        assert phases == list(range(0, TRACK_PITCH_NM, GRID_NM))
+        phases = sorted(x % pitch for x, _, o in places if o == orient)
+        assert phases == list(range(0, pitch, GRID_NM))
     xs = sorted(x for x, y, o in places if o == "R0")
     assert all(b - a >= 7200 for a, b in zip(xs, xs[1:]))
+
+
+def test_the_pitch_is_the_platform_files_and_a_missing_file_fails(monkeypatch, tmp_path):
+    assert platform_pitch() == 420
+    (tmp_path / "make_tracks.tcl").write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48\n")
+    monkeypatch.setattr(pinaccess, "PLATFORM", tmp_path)
+    with pytest.raises(PinAccessError, match="no Metal2 x pitch"):
+        platform_pitch()
+    monkeypatch.setattr(pinaccess, "PLATFORM", tmp_path / "none")
+    with pytest.raises(PinAccessError, match="platform file missing"):
+        platform_pitch()
+
+
+def test_a_missing_kit_is_a_one_line_error(monkeypatch, tmp_path, capsys):
+    # The landing check reads the kit's rules; with no kit the command says so and exits 2.
+    monkeypatch.setattr(pinaccess, "run", lambda lef, folder: {})
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert pinaccess.main([str(BOXED), "--out", str(tmp_path / "out")]) == 2
+    assert capsys.readouterr().err.startswith("ifdyn.pinaccess: ")
 
 
 def test_macro_reads_signal_pins():

@@ -186,6 +186,29 @@ def test_lef_of_another_build_is_refused(kit, tmp_path):
         routeload.check_views(["ifdyn_sfld_or8_1"], tmp_path / "old", tmp_path)
 
 
+LEF_A0 = ("MACRO ifdyn_sfld_or8_1\n  SIZE 7.2 BY 3.78 ;\n  PIN A0\n    DIRECTION INPUT ;\n    PORT\n"
+          "      LAYER Metal1 ;\n        RECT 0.125 2.02 0.895 2.28 ;\n    END\n  END A0\nEND ifdyn_sfld_or8_1\n")
+
+
+def test_lef_reader_keeps_macro_and_pin_names_apart(tmp_path):
+    (tmp_path / "a.lef").write_text(LEF_A0)
+    macro = routeload.read_lef(tmp_path / "a.lef")["ifdyn_sfld_or8_1"]
+    assert macro.name == "ifdyn_sfld_or8_1" and macro.pins == {"A0": ("INPUT", "SIGNAL")}
+    assert macro.rects["A0"] == [("Metal1", 0.125, 2.02, 0.895, 2.28)]
+
+
+@pytest.mark.parametrize("edit,message", [
+    (("    DIRECTION INPUT ;\n", ""), "PIN A0 has no DIRECTION"),
+    (("RECT 0.125 2.02 0.895 2.28 ;", "RECT MASK 1 0.125 2.02 0.895 2.28 ;"), "unparsed or layerless RECT"),
+    (("RECT 0.125 2.02 0.895 2.28 ;", "RECT 0.125 2.02 0.895 ;"), "unparsed or layerless RECT"),
+    (("      LAYER Metal1 ;\n", ""), "unparsed or layerless RECT"),
+])
+def test_lef_reader_refuses_what_it_cannot_read(tmp_path, edit, message):
+    (tmp_path / "a.lef").write_text(LEF_A0.replace(*edit))
+    with pytest.raises(RouteLoadError, match=message):
+        routeload.read_lef(tmp_path / "a.lef")
+
+
 # READER
 
 def route_log_lines():

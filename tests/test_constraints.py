@@ -201,10 +201,10 @@ def test_bench_verdicts_at_their_limits():
 
 
 def test_placements_move_by_the_figure_size_in_both_signs():
-    assert bench.placement("setup", -0.5, 0.3) == pytest.approx(-0.35)
-    assert bench.placement("setup", -0.5, -0.3) == pytest.approx(-0.65)
-    assert bench.placement("hold", 0.5, 0.3) == pytest.approx(0.65)
-    assert bench.placement("hold", 0.5, -0.3) == pytest.approx(0.35)
+    assert bench.placement(-0.5, 0.3) == pytest.approx(-0.35)
+    assert bench.placement(-0.5, -0.3) == pytest.approx(-0.65)
+    assert bench.placement(0.5, 0.3) == pytest.approx(0.65)
+    assert bench.placement(0.5, -0.3) == pytest.approx(0.35)
 
 
 def run_bench(monkeypatch, tmp_path, lib):

@@ -53,18 +53,18 @@ def test_the_settle_bound_of_a_negative_figure(monkeypatch, tmp_path, drift, ok)
     run = lambda deck, where: lines([[(-1e-16, drift)]] * 5)
     b = core.Budget(5)
     if ok:
-        out = passive.characterise(by_name(SFLD), "tt", tmp_path, tmp_path / "x.spice", b, run)
+        out = passive.characterise(by_name(SFLD), "tt", tmp_path / "x.spice", tmp_path, b, run)
         assert out["A3"] == ("CLK", {"rise_power": [pytest.approx(-1e-4)] * 5})
     else:
         with pytest.raises(core.CharError, match="A0 passive rise_power, slew 0: the supply still moves"):
-            passive.characterise(by_name(SFLD), "tt", tmp_path, tmp_path / "x.spice", b, run)
+            passive.characterise(by_name(SFLD), "tt", tmp_path / "x.spice", tmp_path, b, run)
 
 
 def test_budget_counts_a_run_a_slew_and_edge():
     with pytest.raises(core.CharError, match="past the budget"):
-        passive.characterise(by_name(SFLD), "tt", "x", "x.spice", core.Budget(4), lambda *a: "")
+        passive.characterise(by_name(SFLD), "tt", "x.spice", "x", core.Budget(4), lambda *a: "")
     with pytest.raises(core.CharError, match="past the budget"):
-        passive.characterise(by_name(CCD), "tt", "x", "x.spice", core.Budget(9), lambda *a: "")
+        passive.characterise(by_name(CCD), "tt", "x.spice", "x", core.Budget(9), lambda *a: "")
 
 
 LIB = """library (x) {

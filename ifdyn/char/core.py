@@ -362,7 +362,7 @@ def characterise(c, corner, netlist, work, budget=None):
 
     from . import constraints, passive
     cons = constraints.characterise(c, corner, netlist, work, budget, ngspice)
-    passives = passive.characterise(c, corner, work, netlist, budget, ngspice)
+    passives = passive.characterise(c, corner, netlist, work, budget, ngspice)
 
     budget.take(3, f"{c.name} leakage")
     where = work / "static"

@@ -74,7 +74,10 @@ def cell(c, area, figures):
               f"      capacitance : {_v(figures['caps'][p])};", "      related_power_pin : VDD;",
               "      related_ground_pin : VSS;"]
         # Setup of the releasing edge to CLK's rise, hold of the asserting edge to CLK's fall (R1).
-        for kind, (edge, values) in sorted(cons.get(p, {}).items(), key=lambda kv: list(TIMING_TYPE).index(kv[0])):
+        for kind in TIMING_TYPE:
+            if kind not in cons.get(p, {}):
+                continue
+            edge, values = cons[p][kind]
             L += ["      timing () {", "        related_pin : \"CLK\";", f"        timing_type : {TIMING_TYPE[kind]};"]
             L += _table(f"{edge}_constraint", values, 8, CONSTRAINT_TEMPLATE)
             L.append("      }")

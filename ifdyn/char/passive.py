@@ -98,7 +98,7 @@ def read(text, count, where):
     return [[out[(i, k)] for k in range(count)] for i in range(len(SLEWS_NS))]
 
 
-def characterise(c, corner, work, netlist, budget, run):
+def characterise(c, corner, netlist, work, budget, run):
     """{pin: (when, {Liberty name: [pJ a slew]})} for every pin of every class. The state before each
     edge must be flat: the two halves of the leakage window, over T_WINDOW, within SETTLE_E of the
     figure plus SETTLE_FLOOR_J."""

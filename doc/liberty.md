@@ -62,7 +62,8 @@ signoff notes that it does not simulate these constraints, because the cell has 
 bench (`make constraints`, ifdyn/constraint_bench.py, in `make test`) checks them at tt: written apart from
 the characteriser's decks, it reads the Liberty's tables, index and Y's function, places the data edge at
 every point of the first pin's tables at the figure, 30 % of it outside and 30 % short, and judges Y. In
-the run of reports/constraints.md all 24 placements gave the Y expected: right at the figure and outside
+the run of reports/constraints.md (`make constraints`, 2026-12-23, on lib/ as committed in f67e7de; the
+clean-clone runs of f67e7de and ea389b7 printed the same table) all 24 placements gave the Y expected: right at the figure and outside
 it (Y at most 0.065 V), wrong 30 % short (Y at 1.066 V or more).
 
 cells/CELL.v carries no timing check for them: every figure is negative, which Verilog's `$setup` and
@@ -81,10 +82,12 @@ and load, and the middle of both) and the passive figures at the least slew, by 
 runs over one window, one in which the pin moves and one in which it stays, and the difference of VDD's
 energy, less the load's C VDD^2 for A to Y. The Liberty's figure must lie within 5 % of it, plus 5 aJ for
 the passive figures, which are tenths of a femtojoule except the CCD's assertion. The run of
-reports/data_energy.md found every figure within that.
+reports/data_energy.md (`make data-energy`, 2026-12-23, on lib/ as committed in f67e7de; the clean-clone
+runs of f67e7de and ea389b7 printed the same table) found every figure within that.
 
 The passive window is part of the figure's definition. After the CCD's input asserts with CLK low, the
 supply current falls back to leakage only over microseconds: in a probe on the extracted cell at tt
+(2026-12-23, the netlist of the tree committed as f67e7de)
 (18.6 ps edge), VDD drew 14 nW 10 ns after the edge, 1.4 nW after 95 ns and 0.70 nW after 200 ns, against
 0.098 nW before it, and the energy came to 3.17 fJ within 10 ns and 3.56 fJ within 200 ns. A first
 version subtracted the power at the end of the window as leakage, and gave 3.03 fJ; the second

@@ -18,6 +18,9 @@ that CI places and routes (`make block`) and that signoff judges as `[routed]`.
 
 KEY, TAG0 and TAG1 are applied while CLK is low. The outputs of the cycle change just after CLK falls
 and hold for the whole next cycle. After reset every output is low.
+The outputs are correct only where every cell evaluates within half the clock period (doc/cells.md,
+Operating range). At 1.08 V and -40 C with slow NMOS the DFD OR8 and the DPD OR16 do not evaluate in time,
+and HIT1 and MHIT_ERR are wrong there.
 
 A cache with two ways uses HIT0 and HIT1 to select the way, and MHIT to catch a key that hits in both
 ways, which a correct fill never writes.

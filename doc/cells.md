@@ -16,7 +16,7 @@ and ss 125 C) are from the run before the input landings were drawn, which moved
 |---|---|---|
 | ifdyn_sfld_or8_1 | tt 1.2 V 25 C (0.13 ns), ss 1.08 V at -40 C and 125 C (0.21 ns) | |
 | ifdyn_sfld_or16_1 | tt 1.2 V 25 C (0.16 ns), ss 1.08 V at -40 C and 125 C (0.26 ns) | |
-| ifdyn_dfd_or8_1 | tt 1.2 V from about 0 C up (0.53 ns at 0 C, 0.47 ns at 25 C); ss 1.08 V from about 115 C up (0.97 ns at 115 C, 0.92 ns at 125 C) | ss 1.08 V below about 115 C: 1.02 ns at 110 C, 3.1 ns at 25 C, 6.3 ns at 0 C, no evaluation within 10 ns at -20 C and -40 C; tt at -40 C (0.71 ns) |
+| ifdyn_dfd_or8_1 | tt 1.2 V at 25 C (0.47 ns); ss 1.08 V from about 115 C up (0.97 ns at 115 C, 0.92 ns at 125 C) | ss 1.08 V below about 115 C: 1.02 ns at 110 C, 3.1 ns at 25 C, 6.3 ns at 0 C, no evaluation within 10 ns at -20 C and -40 C; tt 1.2 V at 0 C (0.53 ns) and -40 C (0.71 ns) |
 | ifdyn_ccd_or16_1 | tt 1.2 V 25 C (0.48 ns), ss 1.08 V at -40 C (0.80 ns) and 125 C (0.82 ns), each with the input held through precharge, the slower case | |
 | ifdyn_dpd_or16_1 | tt 1.2 V at 125 C (0.46 ns) | tt below about 110 C: 0.54 ns at 85 C, 0.75 ns at 25 C, 0.86 ns at 0 C, 1.16 ns at -40 C; ss 1.08 V at every temperature: 1.51 ns at 125 C, 2.19 ns at 85 C, no evaluation within 10 ns at 0 C and -40 C |
 
